@@ -1,0 +1,5 @@
+# ============================================================================
+#  xschemrc    Kit set-up plus the project's symbols
+# ============================================================================
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
