@@ -27,6 +27,9 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	    -o $(NETLIST) -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# The chain's netlist carries copies of its stages.
+$(NETLIST)/tia_chain.spice: $(wildcard xschem/tia_*.sch)
+
 # ----------------------------------------------------------------------------
 #  Tests and benches
 # ----------------------------------------------------------------------------

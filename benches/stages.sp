@@ -38,9 +38,12 @@ iprobe5  vss f5  dc 0  ac 0
 * T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(o_k)/v(f_k) under voltage
 * injection, Ti = i(vprobe_k) / (1 - i(vprobe_k)) under 1 A into f_k. The
 * margin is taken at the first and the last fall through 0 dB, and the
-* smaller is kept. A margin starts at -1000 and keeps that value when its
-* measure fails, as for a loop that never crosses 0 dB, and then
-* phase_margin_deg is not printed.
+* smaller is kept.
+*
+* A stage loop whose gain stays below 0 dB at every frequency cannot ring,
+* so its margin is unbounded and it drops out of the least of five; its peak
+* loop gain is printed instead. Below -60 dB the probe itself is taken as
+* broken (an open feedback resistor reads so), and no figure is printed.
 .control
 set num_threads=1
 save v(o1) v(o2) v(o3) v(o4) v(o5) v(f1) v(f2) v(f3) v(f4) v(f5)
@@ -48,6 +51,10 @@ save v(o1) v(o2) v(o3) v(o4) v(o5) v(f1) v(f2) v(f3) v(f4) v(f5)
 
 setplot new
 set summary = $curplot
+let broken   = 0
+let crossing = 0
+let negative = 0
+let phase_margin_deg = 1000
 
 foreach k 1 2 3 4 5
   alter vprobe$k acmag = 1
@@ -64,58 +71,64 @@ foreach k 1 2 3 4 5
   let t_ph = 180 / pi * cph(t)
   alter iprobe$k acmag = 0
 
-  let margin = -1000
-  let unity  = -1
-  let gain   = real(t[0])
-  meas ac peak_db_$k     max  t_db
-  meas ac unity_first_$k when t_db=0 fall=1
-  meas ac unity_last_$k  when t_db=0 fall=last
-  meas ac phase_first_$k find t_ph at=unity_first_$k
-  meas ac phase_last_$k  find t_ph at=unity_last_$k
-  let phase_first = phase_first_$k
-  let phase_last  = phase_last_$k
-  let unity  = unity_first_$k / 1e9
-  let margin = 180 + phase_first
-  if phase_last < phase_first
-    let margin = 180 + phase_last
+  let gain = real(t[0])
+  meas ac peak_db_$k max t_db
+  let peak   = peak_db_$k
+  let margin = 1000
+  let unity  = 0
+  if peak >= 0
+    meas ac unity_first_$k when t_db=0 fall=1
+    meas ac unity_last_$k  when t_db=0 fall=last
+    meas ac phase_first_$k find t_ph at=unity_first_$k
+    meas ac phase_last_$k  find t_ph at=unity_last_$k
+    let unity  = unity_first_$k / 1e9
+    let margin = 180 + phase_first_$k
+    if phase_last_$k < phase_first_$k
+      let margin = 180 + phase_last_$k
+    end
   end
-  let peak = peak_db_$k
   set current_run = $curplot
 
   setplot $summary
-  let stage_gain_$k      = {$current_run}.gain
-  let stage_peak_db_$k   = {$current_run}.peak
-  let stage_unity_ghz_$k = {$current_run}.unity
-  let stage_pm_deg_$k    = {$current_run}.margin
-  let margin             = {$current_run}.margin
+  let stage_gain_$k    = {$current_run}.gain
+  let stage_peak_db_$k = {$current_run}.peak
   print stage_gain_$k stage_peak_db_$k
-  if margin > -999
+  let margin = {$current_run}.margin
+  let peak   = {$current_run}.peak
+  let gain   = {$current_run}.gain
+  if peak < -60
+    let broken = broken + 1
+    echo stage $k probe reads under -60 dB
+  end
+  if gain < 0
+    let negative = negative + 1
+  end
+  if margin < 999
+    let stage_unity_ghz_$k = {$current_run}.unity
+    let stage_pm_deg_$k    = {$current_run}.margin
     print stage_unity_ghz_$k stage_pm_deg_$k
+    let crossing = crossing + 1
+    if margin < phase_margin_deg
+      let phase_margin_deg = margin
+    end
   else
-    echo stage $k has no 0 dB crossing
-  end
-end
-
-setplot $summary
-let phase_margin_deg = stage_pm_deg_1
-let least_gain = stage_gain_1
-foreach k 2 3 4 5
-  if stage_pm_deg_$k < phase_margin_deg
-    let phase_margin_deg = stage_pm_deg_$k
-  end
-  if stage_gain_$k < least_gain
-    let least_gain = stage_gain_$k
+    echo stage $k loop gain stays below 0 dB
   end
 end
 
 * A negative low-frequency T means positive feedback around that stage.
-if phase_margin_deg < -999
-  echo phase_margin_deg is not printed because a stage loop has no crossing
+setplot $summary
+if broken > 0
+  echo phase_margin_deg is not printed because a stage probe reads no loop
 else
-  if least_gain > 0
-    print phase_margin_deg
-  else
+  if negative > 0
     echo phase_margin_deg is not printed because a stage loop is positive feedback
+  else
+    if crossing = 0
+      echo phase_margin_deg is not printed because no stage loop crosses 0 dB
+    else
+      print phase_margin_deg
+    end
   end
 end
 .endc
