@@ -36,9 +36,14 @@ $(NETLIST)/tia_chain.spice: $(wildcard xschem/tia_*.sch)
 BENCHES := ac noise pulse overload dcop dcr_loop stages startup power ranging
 JOBS    ?= 2
 
-.PHONY: test sim
+.PHONY: test sim ladder
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 sim: netlist
 	signoff sim signoff/kokpeak.toml $(BENCHES) --corner tt -j $(JOBS)
+
+# Inter-stage ladder solve on the chain netlist, rerun after extraction
+CORNER ?= tt
+ladder: netlist
+	$(PYTHON) scripts/ladder_solve.py $(NETLIST)/tia_chain.spice --corner $(CORNER)

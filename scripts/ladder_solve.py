@@ -125,9 +125,10 @@ def solve_lt(c1, c2, rf1, rf2):
     q = 2 * rt * (c2 / rf1 + c1 / rf2)
     p = q - 2 * a * k
     disc = p * p - 4 * k * k * a * a
-    if disc < 0:
+    # A double root (equal halves) can round to a slightly negative discriminant.
+    if disc < -1e-9 * p * p:
         return p / (2 * k * k), False
-    return (p - math.sqrt(disc)) / (2 * k * k), True
+    return (p - math.sqrt(max(disc, 0.0))) / (2 * k * k), True
 
 
 def response(c1, c2, rf1, rf2, lt):

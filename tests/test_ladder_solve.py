@@ -1,0 +1,93 @@
+# ============================================================================
+#  test_ladder_solve.py    Tests of the inter-stage ladder solve
+# ============================================================================
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "ladder_solve.py")
+
+spec = importlib.util.spec_from_file_location("ladder_solve", SCRIPT)
+ladder = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ladder)
+
+
+# ----------------------------------------------------------------------------
+#  Known answers
+# ----------------------------------------------------------------------------
+class KnownAnswers(unittest.TestCase):
+
+    def test_equal_halves_give_two_r_squared_c(self):
+        # With R_f1 = R_f2 = R and C1 = C2 = C, b1^2 = 2 b2 holds at L_T = 2 R^2 C.
+        lt, flat = ladder.solve_lt(100e-15, 100e-15, 100.0, 100.0)
+        self.assertTrue(flat)
+        self.assertAlmostEqual(lt / 2e-9, 1.0, places=6)
+
+    def test_solution_is_flat_to_second_order(self):
+        c1, c2, rf1, rf2 = 54e-15, 80e-15, 430.0, 4900.0
+        lt, flat = ladder.solve_lt(c1, c2, rf1, rf2)
+        rt = rf1 * rf2 / (rf1 + rf2)
+        b1 = (c1 + c2) * rt + lt / (rf1 + rf2)
+        b2 = rt * lt * (c2 / rf1 + c1 / rf2)
+        self.assertTrue(flat)
+        self.assertAlmostEqual(b1 * b1 / (2 * b2), 1.0, places=9)
+
+    def test_no_coil_is_the_rc_pole(self):
+        # 50 ohm against 200 fF: 15.915 GHz.
+        f3 = ladder.bandwidth(100e-15, 100e-15, 100.0, 100.0, 0.0)
+        self.assertAlmostEqual(f3 / 15.915e9, 1.0, places=3)
+
+    def test_equal_halves_are_butterworth(self):
+        # 1 + 2x + 2x^2 + x^3 with x = s R C: flat, with its corner at the RC pole.
+        lt, _ = ladder.solve_lt(100e-15, 100e-15, 100.0, 100.0)
+        self.assertAlmostEqual(ladder.bandwidth(100e-15, 100e-15, 100.0, 100.0, lt) / 15.915e9, 1.0, places=3)
+        self.assertLess(ladder.peaking_db(100e-15, 100e-15, 100.0, 100.0, lt), 0.01)
+
+    def test_half_coil_returns_to_unity_at_the_rc_pole(self):
+        # L_T = R^2 C: |1 + 1.5x + x^2 + 0.5x^3| is exactly 1 at x = j.
+        lt, _ = ladder.solve_lt(100e-15, 100e-15, 100.0, 100.0)
+        gain = ladder.response(100e-15, 100e-15, 100.0, 100.0, lt / 2)
+        self.assertAlmostEqual(gain(1 / (2 * math.pi * 100.0 * 100e-15)), 1.0, places=9)
+        wide = ladder.bandwidth(100e-15, 100e-15, 100.0, 100.0, lt / 2)
+        self.assertGreater(wide, 1.2 * ladder.bandwidth(100e-15, 100e-15, 100.0, 100.0, lt))
+
+    def test_unequal_halves_widen(self):
+        # A weak driver against a high-impedance input: the coil about doubles the corner.
+        args = (54e-15, 80e-15, 430.0, 4900.0)
+        lt, _ = ladder.solve_lt(*args)
+        ratio = ladder.bandwidth(*args, lt) / ladder.bandwidth(*args, 0.0)
+        self.assertGreater(ratio, 1.8)
+        self.assertLess(ratio, 2.3)
+
+
+# ----------------------------------------------------------------------------
+#  Inputs that must fail
+# ----------------------------------------------------------------------------
+class BadInputs(unittest.TestCase):
+
+    def run_script(self, *args):
+        return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True, cwd=ROOT)
+
+    def test_missing_netlist_fails(self):
+        result = self.run_script("build/netlist/absent.spice")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("L_T_nH", result.stdout)
+
+    def test_unknown_corner_fails(self):
+        result = self.run_script("--corner", "nokit_corner")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_garbled_deck_fails(self):
+        with tempfile.TemporaryDirectory() as workdir:
+            with self.assertRaises(SystemExit) as stop:
+                ladder.simulate("* garbled\nxbroken a b nosuchcell\n.end\n", workdir, "A")
+            self.assertNotEqual(stop.exception.code, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
