@@ -117,9 +117,13 @@ def simulate(text, workdir, name):
 # ----------------------------------------------------------------------------
 #  Ladder
 # ----------------------------------------------------------------------------
+def parallel(first, second):
+    return first * second / (first + second)
+
+
 def solve_lt(c1, c2, rf1, rf2):
     """Maximally flat L_T, or the L_T nearest to it when no root exists."""
-    rt = rf1 * rf2 / (rf1 + rf2)
+    rt = parallel(rf1, rf2)
     a = (c1 + c2) * rt
     k = 1 / (rf1 + rf2)
     q = 2 * rt * (c2 / rf1 + c1 / rf2)
@@ -133,7 +137,7 @@ def solve_lt(c1, c2, rf1, rf2):
 
 def response(c1, c2, rf1, rf2, lt):
     """Magnitude of equation (2) normalised to its DC value, as a function of frequency."""
-    rt = rf1 * rf2 / (rf1 + rf2)
+    rt = parallel(rf1, rf2)
     b1 = (c1 + c2) * rt + lt / (rf1 + rf2)
     b2 = rt * lt * (c2 / rf1 + c1 / rf2)
     b3 = c1 * c2 * lt * rt
@@ -192,7 +196,7 @@ def main():
         rf2 = 1 / y_in_low.real
         c1 = y_out_cap.imag / (2 * math.pi * F_CAP)
         c2 = y_in_cap.imag / (2 * math.pi * F_CAP)
-        rt = rf1 * rf2 / (rf1 + rf2)
+        rt = parallel(rf1, rf2)
         gm = abs(out_side[f"g_{k}"]) / rf1
         lt, flat = solve_lt(c1, c2, rf1, rf2)
         print(f"{k:>8} {rf1:9.1f} {c1 * 1e15:7.1f} {rf2:9.1f} {c2 * 1e15:7.1f} {rt:8.1f} {gm * 1e3:7.2f} "
