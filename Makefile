@@ -31,19 +31,78 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 $(NETLIST)/tia_chain.spice: $(wildcard xschem/tia_*.sch)
 
 # ----------------------------------------------------------------------------
+#  Layout of the drawn core
+# ----------------------------------------------------------------------------
+LAYOUT  := build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LYP     := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+.PHONY: layout layout-png
+layout: $(LAYOUT)/tia_chain.gds
+
+# Magic exits 0 after a failed script too, so the GDS is checked here.
+$(LAYOUT)/tia_chain.gds: layout/tia_chain.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/tia_chain.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see $(LAYOUT)/tia_chain.log"; exit 1; }
+
+# klayout runs scripts from files only, so the snapshot's is written beside the GDS.
+layout-png: $(LAYOUT)/tia_chain.gds
+	@printf '%s\n' 'import pya' 'view = pya.LayoutView()' 'view.load_layout(gds, 0)' \
+	    'view.load_layer_props(lyp)' 'view.max_hier()' 'view.zoom_fit()' \
+	    'view.save_image(png, 1200, 170)' > $(LAYOUT)/snapshot.py
+	klayout -zz -r $(LAYOUT)/snapshot.py -rd gds=$< -rd lyp=$(LYP) -rd png=doc/tia_chain_layout.png
+
+# ----------------------------------------------------------------------------
 #  Tests and benches
 # ----------------------------------------------------------------------------
-BENCHES := ac noise pulse overload dcop dcr_loop stages startup power ranging
+BENCHES := ac noise pulse overload dcop dcr_loop stages well_loop startup power ranging
 JOBS    ?= 2
 
-.PHONY: test sim ladder
+.PHONY: test sim ladder crossings
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-sim: netlist
+sim: netlist extract
 	signoff sim signoff/kokpeak.toml $(BENCHES) --corner tt -j $(JOBS)
 
-# Inter-stage ladder solve on the chain netlist, rerun after extraction
-CORNER ?= tt
-ladder: netlist
-	$(PYTHON) scripts/ladder_solve.py $(NETLIST)/tia_chain.spice --corner $(CORNER)
+# Extraction of the drawn core, and the same with parallel fingers joined,
+# which the receiver's benches simulate
+EXTRACTED := build/extracted/tia_chain.spice
+MERGED    := build/extracted/tia_chain_merged.spice
+
+.PHONY: extract
+extract: $(MERGED)
+
+$(EXTRACTED): $(LAYOUT)/tia_chain.gds $(NETLIST)/tia_chain.spice
+	signoff extract signoff/tia_chain.toml tia_chain
+
+$(MERGED): $(EXTRACTED) scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+# Inter-stage ladder solve on the extracted core with its well bias
+CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+ladder: netlist $(MERGED)
+	@for corner in $(CORNERS); do \
+	    $(PYTHON) scripts/ladder_solve.py $(MERGED) --corner $$corner \
+	        --well $(NETLIST)/well_bias.spice || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+#  Crossings record
+# ----------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing of signoff/crossings.toml.
+# The record keeps what each run printed, failures too, and is committed.
+CROSSINGS        := ss_lores_cold ff_lowv_hot ff_hires_cold ff_hires_hot
+CROSSING_BENCHES := ac pulse dcop well_loop
+
+crossings: netlist extract
+	@mkdir -p records
+	@{ echo "# crossings.txt    written by make crossings, do not edit"; \
+	  for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo; echo "## $$bench at $$corner"; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1; \
+	    echo "exit status $$?"; \
+	  done; done; } > records/crossings.txt
+	@grep -c "^exit status 0" records/crossings.txt | sed 's/^/runs that exited 0: /'

@@ -22,7 +22,13 @@ cload    out      vss  250f
 * the DC-restore corner, at the first fall below it.
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vdd) v(xdut.nw)
+
+* Well voltage below vdd
+op
+let well_mv = (v(vdd) - v(xdut.nw)) * 1e3
+print well_mv
+
 ac dec 100 1meg 20g
 
 let zt_db  = db(v(out))

@@ -5,7 +5,7 @@
 Kokpeak design notes
 ====================
 
-Each entry below is a failure met while the first circuit was built, with its cause
+Each entry below is a failure met while the circuit was built, with its cause
 and the fix that was kept. Figures are from the schematic, in the scratch runs that
 found them, unless a run of the sign-off configuration is named.
 
@@ -37,17 +37,35 @@ found them, unless a run of the sign-off configuration is named.
    cut the open-loop gain and with it the tt bandwidth from 3.1 to 1.5 GHz. Stage 1
    is a plain inverter with Rf1.
 
-1.5 Bandwidth at ss_cold (open)
+1.5 Bandwidth at ss_cold
    At ss, -20 C and 1.71 V the thresholds of nfet_01v8 and pfet_01v8 add up to about
    1.65 V, so a self-biased inverter runs near threshold on about a sixth of its tt
-   current and its gm/C falls from 27.8 GHz to 12.5 GHz. The receiver reaches
+   current and its gm/C falls from 27.8 GHz to 12.5 GHz. The first circuit reached
    1.14 GHz there against the limit of 1.5 GHz. Wider devices, other p/n ratios,
    other gain splits and narrower pfet fingers did not close it. The gain-stage node
    resistance is 1/gm, which spreads 4.7 times between ss_cold and ff_cold, so L_T
    spans 17 times and a coil that keeps ff_cold under 15% overshoot adds almost
    nothing at ss_cold (1.07 to 1.16 GHz from 0.4 to 1.6 times the chosen coils).
-   The row stands in signoff/pending. Stages whose current is set apart from the sum
-   of the thresholds are the next candidate.
+   The well bias of Section 4 forward-biases the chain's n-well at the slow corners
+   and lifts the stage-1 nfet gm at ss_cold from 0.37 to 0.82 of tt.
+
+1.6 Coils chosen again on the extracted core
+   Extraction adds 10 to 25 fF at every stage node, and the flat L_T of the first
+   section is 27 nH at tt, 58 to 65 nH at the slow corners and 8.7 nH at the fast
+   ones. With the first coils (12.4, 2.35, 2.35 and 1.8 nH) the extracted receiver
+   gave 10.1% overshoot at ff_cold against the 10% budget. A first coil of 15 or
+   18 nH added only 0.03 to 0.06 GHz at ss_cold and pushed ff_cold to 14 and 18%.
+   The first coil was lowered to 10 nH and the inner coils raised to 2.9, 2.9 and
+   2.2 nH: 2.40 GHz and 4.6% at tt, 1.77 GHz and 6.1% at ss_cold, 8.2% at ff_cold
+   (scratch runs of the ac and pulse benches on the extracted core). At the slow
+   corners the stage currents, not the coils, set the bandwidth.
+
+1.7 Bandwidth stretch at the slow corners
+   Extraction costs about 15% at every corner (2.88 to 2.40 GHz at tt, 2.07 to
+   1.77 GHz at ss_cold), so the 2.0 GHz stretch row is missed extracted at ss_cold
+   (1.77 GHz) and ss_hot (1.83 GHz), while the 1.5 GHz row holds. The coils move
+   ss_cold by 0.06 GHz at most (Section 1.6). The deep n-well for the chain nfets,
+   forward-biased like the pfet well, is the remaining lever, and was not tried.
 
 2. DC-restore loop
 ------------------
@@ -117,3 +135,107 @@ found them, unless a run of the sign-off configuration is named.
    unity-gain measure finds nothing. The stages bench now takes such a loop as one
    that cannot ring, prints its peak loop gain, and leaves it out of the least of
    five. Below -60 dB the probe itself is taken as broken and no figure is printed.
+
+3.5 Start-up bench CPU time with the replica
+   The 60 pfet units of the well bias's replica made each start-up run 3.5 times
+   slower at the same number of steps. The maximum step was raised from 1 ns to
+   5 ns and checked once against 1 ns: 8.555 against 8.556 us at tt and 19.559
+   against 19.558 us at ss_cold, on the schematic.
+
+3.6 Substrate current read from the kit's PNP
+   The kit's vertical PNP conducts about 35 times less per unit area than the pfet
+   model's source junction at the same forward bias, so its collector current reads
+   about 3% of the well current instead of 17 to 19 times it. well_loop prints both,
+   and the operating-point row takes 19 times the whole well current, which is exact
+   where the well bias sits at its limit and high elsewhere. In the supply ramp the
+   current that the well bias draws is mostly the charge of the nw decoupling, so
+   startup prints the largest forward bias against its settled value instead.
+
+4. Well bias
+------------
+
+4.1 Reference too flat over temperature
+   A resistor-defined reference rises only about 5% from ss_cold to ss_hot, so its
+   natural 155 uA for each 8 um nfet finger lay above the ss_hot target and the well
+   rested at vdd there. A PTAT reference (a weak-inversion current loop over a
+   res_high_po resistor) rises about 1.3 times and makes ss_hot regulate too.
+
+4.2 OTA output too high at ss_cold
+   An OTA driving a pfet source follower on nw needed a follower gate near 0.3 V at
+   ss_cold, below the OTA's output floor, and the well stopped 430 mV below vdd. An
+   nfet sink with Miller compensation replaced the follower.
+
+4.3 Limit equal to the pull-up
+   The limiter and the pull-up came from copies in different model bins, so the
+   limit matched the pull-up current and the well stopped 254 mV below vdd at
+   ss_cold. Both now come from one small-current branch with devices in the same bin.
+
+4.4 Model check at ss
+   A pfet of W 0.42 um and L 20 um stops BSIM4's parameter check at ss ("Pclm not
+   positive"). The device was drawn at L = 8 um.
+
+4.5 Start-up injection
+   A weak pull-down on the start node lost to its pull-up, so the reference ran at
+   twice its current and the well regulated at tt, 490 mV below vdd. The pull-down
+   is now a fifth of the core nfet.
+
+4.6 Well dip on the supply ramp
+   The Miller capacitor lifts the OTA output with vdd, and discharging it pulled nw
+   245 mV below vdd at tt. A clamp pfet holds the sink side at vdd while the
+   reference starts, and the dip is about 55 mV or less.
+
+4.7 Replica current mismatch
+   The first reference mirror gave 11 mV of well sigma, about 2.1% of replica
+   current. Mirror pfets of L = 8 um and OTA loads of L = 16 um bring the estimate to
+   6.9 mV (1.38%, of which the replica devices give 1.19%), from the kit's matching
+   constants and the well's sensitivity to each device group, against 5.9 mV over
+   the 30 fixed-seed samples of the ac bench at ss_cold on the schematic (scratch
+   run) and 7.6 mV with the extracted core in the sign-off run, about 1.5% of
+   replica current.
+
+4.8 Substrate current at the crossing of slow transistors and low resistors
+   At ss, -20 C and resistors low the reference asks for more current than the well
+   can give, and the well sits at the sink's limit. With the first limiter (W 2.65 um)
+   that was 1.16 uA, or 22 uA of substrate current at a forward gain of 19. A limiter
+   of W 2.3 um stops it at 0.82 uA (15.6 uA), and leaves ss_cold regulating at
+   0.50 uA (well_loop in signoff/crossings.toml and signoff/kokpeak.toml).
+
+4.9 Start-up at ss_cold
+   On the extracted core the output settles at 38.7 us at ss_cold against the
+   35 us budget (limit 50 us). The well loop crosses over at 31 kHz there and its
+   forward bias overshoots by 21 mV (658 mV against 637 mV) near 30 us, and the
+   output settles only after the well. The Miller capacitor was kept for the
+   70 deg margin.
+
+5. Drawn core
+-------------
+
+5.1 Rules met on the way
+   Magic's full rules refused, in turn: the resistor band 0.5 um under the nfet gate
+   pads (resistor implant to unrelated poly and to n+ diffusion), the band against
+   the substrate tap strip (poly.9), a via1 that widened a source stripe towards a
+   gate bar (met1.2), the pfet generator's own n-well within 0.2 um of the nfet
+   diffusion (diff/tap.9, nwell.2a), and metal3 supply planes 0.35 um apart
+   (met3.3d). Each was moved by the rule's distance.
+
+5.2 Area and capacitance
+   With the 8 um nfet fingers upright the nfet row was mostly empty (1515 um2).
+   Turned on their side, the core is 94.3 by 11.3 um (1067 um2). Metal1 along the
+   pfet stripes put 13 fF from each stage output to vdd, and local interconnect alone
+   puts 7 fF, which raised the receiver's tt bandwidth from 2.35 to 2.41 GHz.
+
+5.3 Resistor models after extraction
+   The schematics use the generic res_high_po and Magic extracts the fixed-width
+   models res_high_po_1p41 and res_high_po_0p35, which ngspice evaluates at 1.154
+   kohm against 1.181 kohm for Rf1 and 10.67 against 11.82 kohm for Rf2 to Rf5 at
+   tt. LVS takes them as equal, and the chain's gain agrees within 0.1 dB.
+
+5.4 Simulation time of the extracted core
+   Magic extracts each finger as a device, 341 transistors against about 20
+   instances in the schematic, so the pulse bench at tt took about 43 s against 5 s
+   and the whole run of signoff/kokpeak.toml 19.4 minutes on 8 cores. The receiver's
+   benches now simulate the same extraction with its parallel fingers joined by m
+   (scripts/merge_fingers.py, 35 devices). Both give 4.588% overshoot and
+   2.403 GHz at tt (scratch runs of the pulse and ac benches), and the whole run
+   takes 4.4 minutes. Fingers joined by m share one mismatch draw, so the chain's
+   own mismatch reads high in the mismatch rows.

@@ -68,11 +68,16 @@ F_CAP = 1e9
 SECTIONS = 4
 
 
-def deck(header, netlist, kind):
+def deck(header, netlist, kind, well=None):
     lines = ["* ladder_solve stage admittances", header, f".include {netlist}",
              "vdd vdd 0 {vdd}",
-             "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 vdd 0 tia_chain",
+             "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vdd 0 tia_chain",
              "cpd i1 0 250f", "cload o5 0 250f"]
+    # Without the well bias the chain's n-well sits on vdd, as at tt and ff.
+    if well:
+        lines += [f".include {well}", "xwell nw nw vdd 0 well_bias"]
+    else:
+        lines += ["vwell nw vdd 0"]
     lines += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, SECTIONS + 1)]
     if kind == "A":
         lines += [f"cgnd{k} i{k} d{k} 1u\nvdrive{k} d{k} 0 dc 0 ac 0" for k in range(1, SECTIONS + 1)]
@@ -168,6 +173,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--custom", help="process,vdd,temp,rescap for a corner outside the limits file")
     parser.add_argument("--limits", default="signoff/kokpeak.limits.toml")
+    parser.add_argument("--well", help="well_bias netlist that sets the chain's n-well")
     args = parser.parse_args()
 
     corner = find_corner(args)
@@ -175,14 +181,18 @@ def main():
     netlist = os.path.abspath(args.netlist)
     if not os.path.isfile(netlist):
         sys.exit(f"ladder_solve: no netlist {netlist}")
+    well = os.path.abspath(args.well) if args.well else None
+    if well and not os.path.isfile(well):
+        sys.exit(f"ladder_solve: no netlist {well}")
 
     with tempfile.TemporaryDirectory() as workdir:
-        out_side = simulate(deck(header, netlist, "A"), workdir, "A")
-        in_side = simulate(deck(header, netlist, "B"), workdir, "B")
+        out_side = simulate(deck(header, netlist, "A", well), workdir, "A")
+        in_side = simulate(deck(header, netlist, "B", well), workdir, "B")
 
     print(f"corner = {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
           f"res/cap {corner.get('res', 'typical')})")
     print(f"netlist = {netlist}")
+    print(f"well = {well or 'tied to vdd'}")
     print(f"R_f1 and C1 at the output of stage k, R_f2 and C2 at the input of stage k+1, "
           f"R at {F_LOW / 1e6:g} MHz, C at {F_CAP / 1e9:g} GHz")
     print(f"{'section':>8} {'R_f1_ohm':>9} {'C1_fF':>7} {'R_f2_ohm':>9} {'C2_fF':>7} {'R_T_ohm':>8} "

@@ -10,8 +10,9 @@ T {==========================================
 C {iopin.sym} -560 -520 0 0 {name=p1 lab=in}
 C {iopin.sym} -560 -480 0 0 {name=p2 lab=out}
 C {iopin.sym} -560 -440 0 0 {name=p3 lab=fb}
-C {iopin.sym} -560 -400 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -560 -360 0 0 {name=p5 lab=vss}
+C {iopin.sym} -560 -400 0 0 {name=p4 lab=nw}
+C {iopin.sym} -560 -360 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -560 -320 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2
 L=0.15
 W=2.4
@@ -29,7 +30,7 @@ spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l2 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=nw}
 T {30 x 2.4 um in 1.2 um fingers: p/n of 1.5 keeps the input at 0.77 to 0.88 V, narrow fingers give 13% more gm at ss_cold} 160 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
@@ -60,21 +61,3 @@ C {lab_pin.sym} 0 330 0 1 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 390 0 1 {name=l10 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -20 360 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {1.41 x 3.9 um, 1.18 kohm at tt: sets the transimpedance, 3.8 pA/rtHz of noise} 160 350 0 0 0.2 0.2 {}
-C {capa.sym} 0 480 0 0 {name=Cwire_in
-m=1
-value=5f}
-C {lab_pin.sym} 0 450 0 1 {name=l12 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 510 0 1 {name=l13 sig_type=std_logic lab=vss}
-T {estimated wire load, removed once the core is extracted} 160 470 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cwire_out
-m=1
-value=5f}
-C {lab_pin.sym} 0 570 0 1 {name=l14 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 630 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {estimated wire load} 160 590 0 0 0.2 0.2 {}
-C {capa.sym} 0 720 0 0 {name=Cwire_fb
-m=1
-value=2f}
-C {lab_pin.sym} 0 690 0 1 {name=l16 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 0 750 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {estimated wire load} 160 710 0 0 0.2 0.2 {}
