@@ -4,6 +4,7 @@
 * ============================================================================
 .include ../spice/kokpeak_rx.spice
 .include photodiode.spice
+.include substrate_pnp.spice
 
 * ----------------------------------------------------------------------------
 *  Receiver, photodiode and load
@@ -14,20 +15,8 @@ vground  vss      0    0
 vsupply  vdd      vss  dc {vdd}  pwl(0 0 1u {vdd})
 ipd      vss      junction  dc 1u
 xpd      junction pd   vss  photodiode
-xdut     pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold drive nw kokpeak_rx_open
-vwell    nw       drive  0
+xdut     pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold nw nw kokpeak_rx_open
 cload    out      vss  250f
-
-* ----------------------------------------------------------------------------
-*  Substrate PNP of the n-well
-* ----------------------------------------------------------------------------
-* Each pfet source in nw is the emitter of a vertical PNP whose collector is
-* the substrate, and the pfet model leaves that device out. The chain has 155
-* pfet units (30 + 3 x 25 + 50) and the replica 60, each of W 2.4 um in two
-* fingers with two 1.2 x 0.29 um source strips, so 215 x 0.696 = 149.6 um2 of
-* emitter, or 12.9 times the 3.4 x 3.4 = 11.56 um2 of the kit's device.
-xpnp       substrate nw vdd sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=13 m=13
-vsubstrate substrate vss 0
 
 * ----------------------------------------------------------------------------
 *  Measurements
@@ -43,9 +32,9 @@ vsubstrate substrate vss 0
 * operating point, and its measure fails, voiding the run, if the reference
 * never starts. substrate_peak_ua is the largest PNP collector current.
 *
-* The current through vwell in the ramp is mostly the charge of the nw
-* decoupling, not junction current, so the junction is judged by its forward
-* bias. forward_peak_mv is the largest vdd - nw of the run and forward_final_mv
+* The current that the well bias draws in the ramp is mostly the charge of
+* the nw decoupling, not junction current, so the junction is judged by its
+* forward bias. forward_peak_mv is the largest vdd - nw of the run and forward_final_mv
 * its settled value. A peak at or below the settled value means the ramp draws
 * no more junction current than the operating point that well_loop bounds.
 .control

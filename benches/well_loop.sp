@@ -4,6 +4,7 @@
 * ============================================================================
 .include ../spice/kokpeak_rx.spice
 .include photodiode.spice
+.include substrate_pnp.spice
 
 * ----------------------------------------------------------------------------
 *  Open receiver, photodiode and load
@@ -14,17 +15,6 @@ ipd      vss      junction  dc 1u
 xpd      junction pd   vss  photodiode
 xdut     pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold drive nw kokpeak_rx_open
 cload    out      vss  250f
-
-* ----------------------------------------------------------------------------
-*  Substrate PNP of the n-well
-* ----------------------------------------------------------------------------
-* Each pfet source in nw is the emitter of a vertical PNP whose collector is
-* the substrate, and the pfet model leaves that device out. The chain has 155
-* pfet units (30 + 3 x 25 + 50) and the replica 60, each of W 2.4 um in two
-* fingers with two 1.2 x 0.29 um source strips, so 215 x 0.696 = 149.6 um2 of
-* emitter, or 12.9 times the 3.4 x 3.4 = 11.56 um2 of the kit's device.
-xpnp       substrate nw vdd sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=13 m=13
-vsubstrate substrate vss 0
 
 * ----------------------------------------------------------------------------
 *  Loop probe

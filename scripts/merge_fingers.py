@@ -28,7 +28,6 @@ def parameters(text):
 def merge(lines):
     """Returns the netlist with parallel transistors joined, and the count before and after."""
     joined = {}
-    order = []
     body = []
     for number, line in enumerate(lines, 1):
         if line.startswith("+"):
@@ -50,7 +49,6 @@ def merge(lines):
         key = (model, drain, gate, source, bulk, tuple(sorted(sizes.items())))
         if key not in joined:
             joined[key] = [name, 0]
-            order.append(key)
             body.append(key)
         joined[key][1] += 1
     out = []
@@ -63,7 +61,7 @@ def merge(lines):
         else:
             out.append(item)
     before = sum(count for _, count in joined.values())
-    return out, before, len(order)
+    return out, before, len(joined)
 
 
 def main():
