@@ -57,7 +57,7 @@ layout-png: $(LAYOUT)/tia_chain.gds
 # ----------------------------------------------------------------------------
 #  Tests and benches
 # ----------------------------------------------------------------------------
-BENCHES := ac noise pulse overload dcop dcr_loop stages well_loop startup power ranging
+BENCHES := ac noise pulse overload dcop dcr_loop stages well_loop startup power ranging model
 JOBS    ?= 2
 
 .PHONY: test sim ladder crossings
@@ -90,6 +90,19 @@ ladder: netlist $(MERGED)
 	done
 
 # ----------------------------------------------------------------------------
+#  Python environment for plots
+# ----------------------------------------------------------------------------
+# matplotlib and numpy are not installed on the machine, so the plotting
+# scripts run in a virtual environment. A failed install removes it, so the
+# next make tries again.
+VENV := build/venv/bin/python
+
+$(VENV):
+	@rm -rf build/venv
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib numpy || { rm -rf build/venv; exit 1; }
+
+# ----------------------------------------------------------------------------
 #  Crossings record
 # ----------------------------------------------------------------------------
 # Each block's shortest bench once at every crossing of signoff/crossings.toml.
@@ -106,3 +119,44 @@ crossings: netlist extract
 	    echo "exit status $$?"; \
 	  done; done; } > records/crossings.txt
 	@grep -c "^exit status 0" records/crossings.txt | sed 's/^/runs that exited 0: /'
+
+# ----------------------------------------------------------------------------
+#  Recorded coil sweeps
+# ----------------------------------------------------------------------------
+# Both run the ac and pulse benches on copies in build/sweep. The figure is
+# drawn even after a failed simulation, and the target still fails after it.
+.PHONY: sweep-lt sweep-q
+sweep-lt: netlist extract $(VENV)
+	@mkdir -p records doc/figures
+	@$(PYTHON) scripts/sweep_coils.py --record records/sweep_lt.txt; status=$$?; \
+	  $(VENV) scripts/sweep_coils.py --plot doc/figures/sweep_lt.png || exit 1; \
+	  exit $$status
+
+sweep-q: netlist extract
+	@mkdir -p records
+	$(PYTHON) scripts/sweep_coils.py --q --record records/sweep_q.txt
+
+# ----------------------------------------------------------------------------
+#  Datasheet
+# ----------------------------------------------------------------------------
+# The curves come from bench runs of their own in build/datasheet. The
+# characteristics table comes from the whole sign-off runs that signoff run
+# leaves in build/signoff, which may be older than the tree, so their name is
+# given by hand, for example DATASHEET_RUN="CI of commit abc1234".
+DATASHEET     := build/datasheet
+SIGNOFF_RUNS  := build/signoff/kokpeak build/signoff/kokpeak_crossings
+
+.PHONY: datasheet
+datasheet: netlist extract $(VENV)
+	@test -n "$(DATASHEET_RUN)" || \
+	    { echo "name the sign-off run in build/signoff, as in make datasheet DATASHEET_RUN=\"CI of commit abc1234\""; exit 1; }
+	@for run in $(SIGNOFF_RUNS); do test -f $$run/spec/values.csv || \
+	    { echo "no $$run/spec/values.csv: run signoff run on signoff/kokpeak.toml and signoff/crossings.toml first"; exit 1; }; \
+	done
+	signoff sim signoff/kokpeak.toml ac       --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET)/ac
+	signoff sim signoff/kokpeak.toml pulse    --corner tt,ss_cold,ff_cold               --samples 0 -j $(JOBS) --out $(DATASHEET)/pulse
+	signoff sim signoff/kokpeak.toml noise    --corner tt,ff_hot                        --samples 0 -j $(JOBS) --out $(DATASHEET)/noise
+	signoff sim signoff/kokpeak.toml overload --corner tt,ff_cold                       --samples 0 -j $(JOBS) --out $(DATASHEET)/overload
+	$(VENV) scripts/datasheet_plots.py --ac $(DATASHEET)/ac --pulse $(DATASHEET)/pulse \
+	    --noise $(DATASHEET)/noise --overload $(DATASHEET)/overload --out doc/figures
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUNS) --run "$(DATASHEET_RUN)"

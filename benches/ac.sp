@@ -32,6 +32,9 @@ print well_mv
 ac dec 100 1meg 20g
 
 let zt_db  = db(v(out))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt zt_db
 meas ac zt_100m  find zt_db at=100meg
 let zt_rel = zt_db - zt_100m
 meas ac f_3db    when zt_rel=-3 fall=1 from=100meg

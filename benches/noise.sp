@@ -27,6 +27,10 @@ noise v(out) ipd lin 2000 1meg 2g
 
 * Spot densities at 1 MHz, 100 MHz and 1 GHz (points 0, 99 and 999)
 setplot noise1
+let in_density_pa = inoise_spectrum * 1e12
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt in_density_pa
 let in_1mhz_pa   = inoise_spectrum[0]   * 1e12
 let in_100mhz_pa = inoise_spectrum[99]  * 1e12
 let in_1ghz_pa   = inoise_spectrum[999] * 1e12

@@ -33,6 +33,9 @@ save v(out)
 * DC-restore tail with a 1 ns step up to 40 us. Only the part after 100 ns
 * of the second run is used.
 tran 1p 100n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata overload_curve.txt v(out)
 meas tran baseline   avg v(out) from=2n   to=5n
 meas tran overloaded min v(out) from=5n   to=9.1n
 meas tran fast_low   min v(out) from=9.1n to=100n

@@ -33,6 +33,9 @@ isettle  vss junction  dc 0  pulse(0 20u 20n 100p 100p 5.9n)
 set num_threads=1
 save v(out)
 tran 1p 28n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_curve.txt v(out)
 
 meas tran baseline avg v(out) from=2n   to=5n
 meas tran top      avg v(out) from=24n  to=26n

@@ -239,3 +239,66 @@ found them, unless a run of the sign-off configuration is named.
    2.403 GHz at tt (scratch runs of the pulse and ac benches), and the whole run
    takes 4.4 minutes. Fingers joined by m share one mismatch draw, so the chain's
    own mismatch reads high in the mismatch rows.
+
+6. Real-number model
+--------------------
+
+6.1 Feedback folded into the stages
+   The first model folded the feedback resistor and capacitance of stages 2 to 5
+   into their input and output nodes by each stage's low-frequency gain, so that the
+   chain became a one-way cascade of equation (2) sections. It met tt within 0.8 %
+   and both ss corners within 1.4 %, but read 7.0 GHz against 10.5 GHz at ff_hot
+   (model bench, scratch runs). At the fast corners the response lies between -2 and
+   -2.8 dB from 5 to 10 GHz, so its -3 dB point moves by GHz for a few tenths of a dB,
+   and the folded feedback loses up to 3 dB above 4 GHz. Each stage now keeps its
+   feedback resistor and capacitance between its input and output, and its
+   transconductance answers after a first-order lag taken from the phase of
+   y21 - y12 at 1 GHz (1.4 to 2.5 ps). Computed in the frequency domain with the
+   bench's elements, the ff_hot bandwidth is then 10.51 against 10.55 GHz.
+
+6.2 Blocks joined by straight-line inputs
+   With the one-way cascade each block took the output of the block before it as a
+   straight line across a 10 ps step, which read 1 % low in bandwidth at tt
+   against a 2 ps step. The whole network is now one exact discrete form.
+
+6.3 Bandwidth read from 10 ps samples
+   The bench takes the response from the step's derivatives with each waveform read
+   as straight lines between its points. The model's samples, then 10 ps apart,
+   pass through the triangle of that interpolation, sinc^2 (0.29 dB at 10 GHz),
+   which turned 10.51 GHz into 8.09 GHz at ff_hot. The bench divides it out for the
+   model's evenly spaced samples. The transistors' points lie within 2 ps, where it
+   is 0.01 dB.
+
+6.4 Time step
+   The discrete form is exact for a photocurrent that is straight between steps, so
+   the step is bounded by the edges of the stimulus and by how finely the output is
+   read, not by the network's time constants. At 20 ps the bandwidth errors at tt,
+   ss_cold, ff_cold and ff_hot moved by at most 0.06 % from those at 10 ps, and the
+   overshoot of the 20 uA return by at most 0.23 points (ff_cold, where the sampled
+   peak falls between steps), in scratch runs on the model bench's parameters. The
+   model steps at 20 ps, which halves its CPU time.
+
+6.5 Loops in Icarus
+   Icarus runs a for loop over an array about thirty times slower than the same
+   statements written out, so a loop that copied eight states cost more than the
+   whole update of the network. The update is written out row by row with macros,
+   and loops run only at time zero.
+
+6.6 Transconductance lag read twice
+   The lag was first taken from the phase of y21 + y12, which counts the feedback
+   twice, and came out at 4 ps. The transconductance is y21 - y12, which gives about
+   2 ps at tt.
+
+6.7 Rest of the chain
+   A step of the 27-state network costs about 800 multiply-adds. Between returns the
+   chain is held at its DC state once the photocurrent has stood still for 1 ns and
+   every node lies within 1 uV of that state. With 0.1 uV and a 2 ns wait the chain
+   seldom came to rest after the loop had moved, and 10 us of the ranging train took
+   114000 active steps of 10 ps against 40200 with 1 uV and 1 ns, for the same final
+   output within 10 nV (scratch runs).
+
+6.8 String parameters in Icarus
+   Icarus does not pass a string parameter from one module's parameter to another's,
+   so the testbench cannot hand its own parameter file name to the model. The model
+   reads kokpeak_rx.params from the folder that vvp runs in unless its instance
+   names another file.

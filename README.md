@@ -55,11 +55,17 @@ The project's own rows are held in the same run.
 
 The crossings of transistor and resistor corners are held by signoff/crossings.toml, and the drawn core alone by signoff/tia_chain.toml (DRC, LVS and the chain's transimpedance). The real-number model and its agreement row are not built yet and stand in signoff/pending.
 
-## 3. Tools
+## 3. Real-number model
 
-The project needs the sign-off command `signoff`, which runs every bench at every corner of signoff/kokpeak.limits.toml and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. The project also needs ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK under $PDK_ROOT (sky130A), GNU make and Python 3.11 or newer.
+model/kokpeak_rx.sv is a timed real-number SystemVerilog model of the receiver for long pulse-train runs of the sensor chip. Each stage is a transconductance into the inter-stage ladder of equation (2) of the reference, with its feedback resistor and capacitance, both half-sections, the coils' series resistance from their Q, the DC-restore loop as a first-order high-pass with its unity-gain frequency, standing current and sink range, and the stages' output range. The whole network is updated at a fixed 20 ps step by its exact discrete form. The model bench (`signoff sim signoff/kokpeak.toml model --corner tt`) characterises every stage and the loop of the extracted core at the run's corner, writes the parameter file kokpeak_rx.params into its run folder, and compares the model in Icarus Verilog with the transistors on the same stimuli. The datasheet, doc/datasheet.rst, describes its use.
 
-## 4. Use
+Kokpeak has no logic. The SystemVerilog in model/ models the analog receiver and is not synthesised, so the project has no logic bench, reset test or flow, and signoff/ holds none.
+
+## 4. Tools
+
+The project needs the sign-off command `signoff`, which runs every bench at every corner of signoff/kokpeak.limits.toml and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. The project also needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), the SKY130 PDK under $PDK_ROOT (sky130A), GNU make, and Python 3.11 or newer with NumPy. The plots of `make sweep-lt` and `make datasheet` use matplotlib, which those targets install into a virtual environment in build/venv.
+
+## 5. Use
 
 The main benches of the receiver run at the typical corner with
 
@@ -69,9 +75,9 @@ and the project's own tests pass with
 
     make test
 
-`make netlist` writes the netlists of the xschem schematics to build/netlist. `make layout` draws tia_chain with Magic into build/layout, `make extract` extracts it (build/extracted/tia_chain.spice) and joins its parallel fingers (tia_chain_merged.spice, which the receiver's benches simulate), and `make layout-png` redraws doc/tia_chain_layout.png. `make ladder` prints the inter-stage ladder solve on the extracted core with its well bias at every corner (CORNERS=ss_hot, for example, selects one). `make crossings` runs the shortest bench of each block at the crossings of signoff/crossings.toml and rewrites records/crossings.txt. CI runs `bash .ci/run`, which builds the netlists and the layout, runs the tests and the ladder solve, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make netlist` writes the netlists of the xschem schematics to build/netlist. `make layout` draws tia_chain with Magic into build/layout, `make extract` extracts it (build/extracted/tia_chain.spice) and joins its parallel fingers (tia_chain_merged.spice, which the receiver's benches simulate), and `make layout-png` redraws doc/tia_chain_layout.png. `make ladder` prints the inter-stage ladder solve on the extracted core with its well bias at every corner (CORNERS=ss_hot, for example, selects one). `make crossings` runs the shortest bench of each block at the crossings of signoff/crossings.toml and rewrites records/crossings.txt. `make sweep-lt` runs the ac and pulse benches with the inter-stage coils at 0.4 to 1.6 times their values and shorted, at tt, ss_cold, ss_hot and ff_cold, and rewrites records/sweep_lt.txt and doc/figures/sweep_lt.png. `make sweep-q` halves every coil's Q and rewrites records/sweep_q.txt. `make datasheet DATASHEET_RUN="..."` redraws the datasheet's curves in doc/figures and regenerates its characteristics table from the whole sign-off runs in build/signoff, which the argument names. CI runs `bash .ci/run`, which builds the netlists and the layout, runs the tests and the ladder solve, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-## 5. Repository
+## 6. Repository
 
 The files are laid out as follows.
 
@@ -80,9 +86,10 @@ The files are laid out as follows.
 | xschem/ | Leaf cells (tia_input, tia_gain, tia_output, dcr_filter, dcr_ota, dcr_sink, well_bias) and the chain tia_chain, each size with its reason |
 | layout/ | The Magic Tcl script that draws tia_chain |
 | spice/ | Hand-written lumped coil, m-derived half-sections and the top level kokpeak_rx |
-| benches/ | One ngspice testbench a figure group, the photodiode model, and the ranging pulse detector |
-| scripts/ | The inter-stage ladder solve and the finger merge of the extraction |
+| benches/ | One ngspice testbench a figure group, the photodiode model, the ranging pulse detector, and the model bench |
+| model/ | The real-number model of the receiver and its stimulus testbench |
+| scripts/ | The inter-stage ladder solve, the finger merge of the extraction, the coil sweeps and the datasheet's plots and table |
 | records/ | Recorded runs of make targets outside CI, each written by its target |
 | signoff/ | The sign-off configurations, the copy of the locked limits, and the pending list |
 | tests/ | Tests of the project's own measurements and scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | The design review table, the design notes and a picture of the layout |
+| doc/ | The datasheet with its curves in doc/figures, the design review table, the design notes and a picture of the layout |
