@@ -33,7 +33,7 @@ sink (dcr_sink) on the stage-1 input. The sink carries the ambient current plus 
 standing current of about 16 uA, so it never cuts off and the output operating point
 does not follow the ambient light. The loop's unity-gain frequency lies between 29
 and 115 kHz over the corners and the ambient range (dcr_loop bench, run of commit
-ba004cf). A preset in dcr_sink brings the hold node near its operating point at
+1d961c8). A preset in dcr_sink brings the hold node near its operating point at
 power-up.
 
 The well bias (well_bias) holds a replica of stage 1 at a PTAT reference current.
@@ -56,7 +56,8 @@ stages 2 to 5 are drawn inside their stages.
                        '------------------------------------------ dcr_sink <-----'
 
 The main figures are listed in the table below, from the run ``signoff run
-signoff/kokpeak.toml`` of commit ba004cf with tia_chain extracted from its layout.
+signoff/kokpeak.toml`` in the CI run of commit 1d961c8 (.ci/run on a clean clone), with
+tia_chain extracted from its layout.
 
 =====================================  ==============  =========================
 Parameter                              Typical (tt)    Worst over five corners
@@ -66,13 +67,14 @@ Bandwidth, -3 dB                       2.40 GHz        1.77 GHz (ss_cold)
 Overshoot, 20 uA 1 ns return           4.6 %           8.2 % (ff_cold)
 Input noise, 1 MHz to 2 GHz average    7.30 pA/rtHz    8.48 pA/rtHz (ff_hot)
 Supply power                           16.0 mW         tt only
+Model bandwidth against transistors    0.54 %          0.61 % (ss_cold)
 =====================================  ==============  =========================
 
 2. Pins
 -------
 
 The receiver kokpeak_rx has the four pins listed below, with output levels from the
-run of commit ba004cf.
+run of commit 1d961c8.
 
 =====  =========  ==========================================================================
 Pin    Type       Use
@@ -157,10 +159,12 @@ caption names, and holds the rows of the sign-off configurations with their limi
 
 .. include:: datasheet_characteristics.rst
 
-The two stretch rows are printed and gate nothing. In the run of commit ba004cf the
+The stretch rows are printed and gate nothing. In the run of commit 1d961c8 the
 2.0 GHz bandwidth stretch is met at tt and the fast corners and missed at ss_cold and
 ss_hot, where the stage currents rather than the coils set the bandwidth. The
-10 pA/rtHz noise stretch is met at tt.
+10 pA/rtHz noise stretch is met at tt. The model's speed, 971 times the transistors'
+on the first microsecond of a ranging train, falls just short of the design's aim of
+1000 (Section 8).
 
 "Extracted" means here that tia_chain is simulated from its Magic extraction, which
 holds capacitance only, with its parallel fingers joined by m
@@ -171,7 +175,10 @@ and the photodiode and load are bench models. The sign-off tool writes "schemati
 beside every figure because the loop and well-bias cells are not drawn.
 
 At the fast corners the ac bench finds the first -3 dB point at 10.5 to 11.2 GHz,
-with 1.9 dB of peaking at ff_cold (run of commit ba004cf).
+with 1.9 dB of peaking at ff_cold (run of commit 1d961c8). The response there stays
+within 3 dB of its 100 MHz level up to a hump near 10 GHz, a resonance of the later
+coils and the output half-section with the extracted capacitances (Kokpeak design
+notes, Section 1.8), so the figure moves by GHz for a few tenths of a dB.
 
 5. Typical curves
 -----------------
@@ -241,8 +248,8 @@ three before the values above can stand for it.
 
 ``make ladder`` characterises each stage of the extracted core with its well bias at
 each corner and solves equation (2) of Wu et al. for the maximally flat L_T of each
-inter-stage section. The table below gives the L_T that it printed at commit 726c58d,
-whose core and well bias are those of commit ba004cf.
+inter-stage section. The table below gives the L_T that it printed in the CI run of
+commit 1d961c8.
 
 =========  ===============  ===============  ===============
 Corner     Section 1 (nH)   Sections 2, 3    Section 4 (nH)
@@ -298,7 +305,7 @@ supply ramp. At ss_cold the well bias lifts the stage-1 nfet gm from 0.37 to 0.8
 its tt value (scratch run of the schematic).
 
 The well voltage and the substrate current at each corner are given below, from the
-ac, well_loop and startup benches of the run of commit ba004cf, extracted core.
+ac, well_loop and startup benches of the run of commit 1d961c8, extracted core.
 
 =========  ===============  ==================  ================  =====================
 Corner     nw below vdd     Substrate, 19 x     Ramp peak, kit    Well-loop margin
@@ -372,6 +379,34 @@ The model holds the parts listed below, each characterised at the run's corner.
   static error from the loop gain, its standing current and the range of its sink
 - The output range of each stage, which holds its output node
 
+The model bench compares the model with the extracted transistors on the same
+stimuli at every corner: a 1 uA step on 1 uA of ambient with a 20 ps edge for the
+bandwidth and the transimpedance at 100 MHz, taken from the ratio of the spectra of
+the two waveforms' derivatives, the 20 uA return of the pulse bench for the overshoot,
+and the output at rest at 1, 50 and 100 uA of ambient. Its figures in the CI run of
+commit 1d961c8 are listed below. At 1 uA, the characterisation point, the baseline
+agrees by construction.
+
+=========  ==========================  ==============  ==================  =====================
+Corner     Bandwidth, transistors      Bandwidth       Overshoot,          Baseline error at
+           and model (GHz)             error (%)       transistors and     50 and 100 uA (mV)
+                                                       model (%)
+=========  ==========================  ==============  ==================  =====================
+tt         2.405, 2.392                0.54            4.59, 4.77          0.19, 0.21
+ss_cold    1.770, 1.759                0.61            6.11, 6.16          0.30, 0.31
+ss_hot     1.826, 1.816                0.55            5.83, 5.86          0.28, 0.30
+ff_cold    11.23, 11.24                0.07            8.16, 7.28          0.13, 0.14
+ff_hot     10.55, 10.51                0.35            1.56, 1.75          0.14, 0.15
+=========  ==========================  ==============  ==================  =====================
+
+The transimpedance at 100 MHz agrees within 0.05 dB at every corner. The model runs
+the first microsecond of a ranging train (returns of 20 uA and 200 uA in turn on
+50 uA of ambient, one each 100 ns) in 0.25 s of CPU time against 239 s for the
+transistors, 971 times faster, each without its start-up (0.51 s and 0.93 s). It runs
+100 us of the same train, 1000 returns, in 33 s and sees every return. These CPU times
+scatter by about a third from run to run, and a scratch run of the same bench gave
+1193 times.
+
 The coils and half-sections inside the model are the values of Section 6. A top
 level whose coils differ from them no longer agrees with the model, which is how the
 planted fault with the digits of the third coil swapped is caught.
@@ -405,11 +440,18 @@ The following was not run or not modelled.
   and the ranging bench, which counts missed and spurious returns, runs without noise.
 - At the crossings only the ac, pulse, overload, dcop and well_loop benches run. Noise,
   loop margins, start-up, power and ranging are not run there.
-- Start-up settles in 38.7 us at ss_cold (run of commit ba004cf), within the
+- Start-up settles in 38.7 us at ss_cold (run of commit 1d961c8), within the
   specification's 50 us but over the 35 us budget of the design, because the well
   loop settles last there.
 - Two tests of the design review were not run: a copy of the receiver with one feedback
   resistor halved, to show that the stages bench sees it, and a small step of the
   DC-restore loop, to check its phase margin against its overshoot.
 - DRC of tia_chain runs without antenna and density rules.
+- The model is compared with the transistors on bandwidth, transimpedance, overshoot
+  of the 20 uA return and the output baseline at 1, 50 and 100 uA. Its overload
+  recovery, its response to the 200 uA returns and its delay are not compared with
+  the transistors. It holds no noise, and its parameters hold for one corner at a
+  time.
+- The CPU times of the model bench scatter by about a third from run to run on this
+  machine, so the speed ratio is a rough figure.
 - The matched second channel for differential ranging is not built.

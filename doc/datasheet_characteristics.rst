@@ -1,16 +1,16 @@
-.. datasheet_characteristics.rst    written by scripts/datasheet_table.py from signoff run of commit ba004cf, do not edit
+.. datasheet_characteristics.rst    written by scripts/datasheet_table.py from CI run of commit 1d961c8 (.ci/run on a clean clone), do not edit
 
-Every figure below comes from signoff run of commit ba004cf. The typical figure is at tt
-(1.80 V, 27 C), and the minimum and maximum are taken over the corners tt, ss_cold,
-ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C). The crossings column gives the
-range over ff_hires_cold, ff_hires_hot, ff_lowv_hot and ss_lores_cold, where resistor
-and transistor corners cross. The mismatch column gives the range over the fixed-seed
-mismatch run and the number of samples. A row whose figure is missing from the run is
-printed as not run.
+Every figure below comes from CI run of commit 1d961c8 (.ci/run on a clean clone). The
+typical figure is at tt (1.80 V, 27 C), and the minimum and maximum are taken over the
+corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C). The
+crossings column gives the range over ff_hires_cold, ff_hires_hot, ff_lowv_hot and
+ss_lores_cold, where resistor and transistor corners cross. The mismatch column gives
+the range over the fixed-seed mismatch run and the number of samples. A row whose figure
+is missing from the run is printed as not run.
 
 The rows of the specification are held in the table below.
 
-.. list-table:: Electrical characteristics, signoff run of commit ba004cf
+.. list-table:: Electrical characteristics, CI run of commit 1d961c8 (.ci/run on a clean clone)
    :header-rows: 1
    :widths: 30 7 7 7 11 16 11 11
 
@@ -34,7 +34,7 @@ The rows of the specification are held in the table below.
      - 1.77
      - 2.40
      - 11.2
-     - not run
+     - 2.13 to 11.0
      - 1.71 to 1.81, 30 at ss_cold
      - min 1.5 GHz
      - extracted core
@@ -127,9 +127,9 @@ The rows of the specification are held in the table below.
      - max 50 us
      - extracted core
    * - Model bandwidth error against the transistors
-     - not run
-     - not run
-     - not run
+     - 0.535
+     - 0.535
+     - 0.535
      - –
      - –
      - max 10 %
@@ -138,7 +138,7 @@ The rows of the specification are held in the table below.
 The design's own rows, from the design review and the well bias, are held in the same
 run.
 
-.. list-table:: Design rows, signoff run of commit ba004cf
+.. list-table:: Design rows, CI run of commit 1d961c8 (.ci/run on a clean clone)
    :header-rows: 1
    :widths: 30 7 7 7 11 16 11 11
 
@@ -178,7 +178,7 @@ run.
      - 0.00821
      - 0.00821
      - 4.52
-     - not run
+     - 0.00842 to 15.6
      - –
      - max 20 uA
      - extracted core
@@ -198,10 +198,27 @@ run.
      - 1.71 to 1.81, 30 at ss_cold
      - min 1.5 GHz
      - extracted core
+   * - Real-number model -3 dB bandwidth against the transistors, every corner
+     - 0.0742
+     - 0.535
+     - 0.607
+     - –
+     - –
+     - max 5 %
+     - extracted core
+   * - Real-number model output baseline at 100 uA of ambient against the transistors
+     - 0.140
+     - 0.207
+     - 0.309
+     - –
+     - –
+     - max 1 mV
+     - extracted core
 
-The stretch rows of the specification are printed only and gate nothing.
+The stretch rows, the specification's and the design's own, are printed only and gate
+nothing.
 
-.. list-table:: Stretch rows, signoff run of commit ba004cf
+.. list-table:: Stretch rows, CI run of commit 1d961c8 (.ci/run on a clean clone)
    :header-rows: 1
    :widths: 30 7 7 7 11 16 11 11
 
@@ -228,6 +245,14 @@ The stretch rows of the specification are printed only and gate nothing.
      - –
      - –
      - max 10 pA/rtHz
+     - extracted core
+   * - Transistors' CPU time over the model's on the first microsecond of a ranging train
+     - 971
+     - 971
+     - 971
+     - –
+     - –
+     - min 1000 x
      - extracted core
 
 .. [#netlist-cells] Every receiver testbench simulates tia_chain as extracted from its

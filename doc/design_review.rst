@@ -12,9 +12,10 @@ The plan was reviewed before any design work by reviewers who were given only th
 specification and the plan, and who worked concrete failing cases by hand. Each
 finding is listed below with its failing case, its severity, the change made to the
 plan, and the bench or run that covers it. Findings 13 and 14 came from a later
-reading of the plan, and findings 15 to 19 from the review of the well bias that was
-added after the first circuit missed its bandwidth at ss_cold. Figures are from the
-runs named in Section 2, with tia_chain extracted.
+reading of the plan, findings 15 to 19 from the review of the well bias that was
+added after the first circuit missed its bandwidth at ss_cold, and findings 20 to 22
+from the first runs of the real-number model. Figures are from the runs named in
+Section 2, with tia_chain extracted.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +158,40 @@ runs named in Section 2, with tia_chain extracted.
      - The model leaves the well out
      - model at ss_cold with nw at vdd: bandwidth 40 % off
      - moderate
-     - The characterisation decks include well_bias. The ladder solve already does.
-     - model bench (not built yet). make ladder already solves with the well bias
-     - not run
+     - The characterisation decks include well_bias, as the ladder solve does.
+     - model bench at every corner, which prints the well voltage (rows model_agreement, model_bandwidth_corners)
+     - well 628 mV below vdd at ss_cold in the model bench, model bandwidth within 0.61 % there
+   * - 20
+     - One-way sections miss the fast corners
+     - model at ff_hot with the feedback of stages 2 to 5 folded by their gain: 7.0 GHz against 10.5 GHz, because the response lies 2 to 2.8 dB down from 5 to 10 GHz
+     - serious
+     - Every stage keeps its feedback resistor and capacitance between input and output and a lag on its Gm, and the whole network is one exact discrete form.
+     - model bench at every corner (rows model_agreement at tt, model_bandwidth_corners)
+     - 0.54 % at tt, 0.07 to 0.61 % over the five corners, transimpedance within 0.05 dB
+   * - 21
+     - CPU time of the long pulse train
+     - 100 us at a 10 ps step: 10^7 steps of a 27-state network at about 800 multiply-adds each, about 17 minutes in Icarus at the measured 105 microseconds a step, and loops run thirty times slower than written-out code
+     - moderate
+     - Rows written out with macros, a 20 ps step (the discrete form is exact for straight-line photocurrent), and the chain held at its DC state between returns.
+     - model_speed bench at tt (stretch row model_speed)
+     - 971 times the transistors on the first microsecond (1193 in a scratch run), 100 us with 1000 returns in 33 s
+   * - 22
+     - A coil value slip passes the specification's rows
+     - third coil entered as 9.2 nH for 2.9 nH: bandwidth 2.74 GHz and overshoot 6.5 % at tt, within their rows
+     - moderate
+     - The model holds the coils that the chain expects, so the agreement row compares the top level with them.
+     - planted fault coil_digits_swapped (row model_agreement)
+     - caught at 12.8 % against the 10 % limit
 
 2. Runs
 -------
 
-The figures of Section 1 are from the run ``signoff run signoff/kokpeak.toml`` of
-commit ba004cf and, for the crossings, ``signoff run signoff/crossings.toml`` of the
-same commit, with tia_chain extracted from its layout and its parallel fingers
-joined. The schematic figure of finding 15 is from ``signoff sim
-signoff/kokpeak.toml ac --corner ss_cold --schematic`` of the same commit, and the
+The figures of Section 1 are from the CI run of commit 1d961c8 (.ci/run on a clean
+clone, ``signoff run`` on signoff/kokpeak.toml and signoff/crossings.toml), with
+tia_chain extracted from its layout and its parallel fingers joined. Every figure of
+the transistor benches in that run equals the one of the earlier run of commit
+ba004cf. The schematic figure of finding 15 is from ``signoff sim
+signoff/kokpeak.toml ac --corner ss_cold --schematic`` of commit ba004cf, and the
 stage-1 gm ratio from a scratch run of the schematic. The bandwidth of the first
-circuit at ss_cold (1.14 GHz) is from the run of commit 00d074e.
+circuit at ss_cold (1.14 GHz) is from the run of commit 00d074e. The folded model of
+finding 20 and the speed ratio of 1193 are from scratch runs of the model bench.

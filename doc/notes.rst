@@ -67,6 +67,20 @@ found them, unless a run of the sign-off configuration is named.
    ss_cold by 0.06 GHz at most (Section 1.6). The deep n-well for the chain nfets,
    forward-biased like the pfet well, is the remaining lever, and was not tried.
 
+1.8 Fast-corner response up to 11 GHz
+   At ff_cold and ff_hot the transimpedance stays within 3 dB of its 100 MHz level
+   up to a hump near 10 GHz and falls only past 11 GHz, so the ac bench reads 11.2
+   and 10.5 GHz there (run of commit ba004cf). Probed inside the ff_cold deck, the
+   inputs of stages 4 and 5 stand at 59 and 62.5 dBohm at 10 GHz while the stage
+   outputs that drive them through the coils stand at 24.5 and 55.6 dBohm, so the
+   hump is a resonance of the later coils and the output half-section with the
+   extracted capacitances, not gain passed along the chain (scratch run). The
+   overload output rings at the same 11 GHz while it is held low. The bandwidth
+   row is not at risk there, but the figure moves by GHz for a few tenths of a dB,
+   and the L_T sweep shows the ff_cold overshoot passing 15 % at 1.2 times the
+   chosen coils (records/sweep_lt.txt). The lumped coils have no self-resonance,
+   so a drawn coil will move this hump.
+
 2. DC-restore loop
 ------------------
 
@@ -248,9 +262,10 @@ found them, unless a run of the sign-off configuration is named.
    into their input and output nodes by each stage's low-frequency gain, so that the
    chain became a one-way cascade of equation (2) sections. It met tt within 0.8 %
    and both ss corners within 1.4 %, but read 7.0 GHz against 10.5 GHz at ff_hot
-   (model bench, scratch runs). At the fast corners the response lies between -2 and
-   -2.8 dB from 5 to 10 GHz, so its -3 dB point moves by GHz for a few tenths of a dB,
-   and the folded feedback loses up to 3 dB above 4 GHz. Each stage now keeps its
+   (scratch runs of the model bench, extracted core). At the fast corners the
+   response lies between -2 and -2.8 dB from 5 to 10 GHz, so its -3 dB point moves
+   by GHz for a few tenths of a dB, and the folded feedback loses up to 3.5 dB above
+   4 GHz. Each stage now keeps its
    feedback resistor and capacitance between its input and output, and its
    transconductance answers after a first-order lag taken from the phase of
    y21 - y12 at 1 GHz (1.4 to 2.5 ps). Computed in the frequency domain with the

@@ -399,7 +399,7 @@ def document(run, config, tables, crossings):
     sentences = {
         "specification": "The rows of the specification are held in the table below.",
         "design": "The design's own rows, from the design review and the well bias, are held in the same run.",
-        "stretch": "The stretch rows of the specification are printed only and gate nothing.",
+        "stretch": "The stretch rows, the specification's and the design's own, are printed only and gate nothing.",
     }
     titles = {
         "specification": f"Electrical characteristics, {run}",

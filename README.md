@@ -23,7 +23,7 @@ The well bias holds a replica of stage 1 at a PTAT reference current. Where the 
 
 ## 2. Results
 
-The table below gives every row of the specification, with its typical figure at tt (1.80 V, 27 C) and its worst figure over the five corners (ss and ff at 1.71 and 1.89 V, -20 and 85 C, with resistors and capacitors at their slow and fast ends). Every figure is from the run `signoff run signoff/kokpeak.toml` of commit ba004cf, with tia_chain extracted from its layout and the loop and well-bias cells simulated from their schematics. The full table is in the report that the same run leaves in build/signoff/kokpeak/spec/table.md.
+The table below gives every row of the specification, with its typical figure at tt (1.80 V, 27 C) and its worst figure over the five corners (ss and ff at 1.71 and 1.89 V, -20 and 85 C, with resistors and capacitors at their slow and fast ends). Every figure is from `signoff run signoff/kokpeak.toml` in the CI run of commit 1d961c8 (.ci/run on a clean clone), with tia_chain extracted from its layout and the loop and well-bias cells simulated from their schematics. The full table is in the report that the same run leaves in build/signoff/kokpeak/spec/table.md, and in the datasheet, doc/datasheet.rst.
 
 | Row | Typical | Worst (corner) | Limit |
 |---|---|---|---|
@@ -41,7 +41,7 @@ The table below gives every row of the specification, with its typical figure at
 | Start-up | 8.6 us | 38.7 us (ss_cold) | at most 50 us |
 | Supply power | 16.0 mW | at tt only | at most 60 mW |
 | Ranging pulses missed, misplaced or spurious | 0 | 0 (every corner) | 0 |
-| Model bandwidth against the transistors | not built | | at most 10 % |
+| Model bandwidth against the extracted transistors | 0.54 % | at tt only | at most 10 % |
 
 The project's own rows are held in the same run.
 
@@ -52,8 +52,11 @@ The project's own rows are held in the same run.
 | Substrate current, 19 times the well current | 0.008 uA | 4.5 uA (ss_cold) | at most 20 uA |
 | Substrate current through the supply ramp (kit PNP) | 0.79 uA | 1.6 uA (ss_cold) | at most 20 uA |
 | Bandwidth at ss_cold over 30 mismatch samples | | 1.71 to 1.81 GHz | at least 1.5 GHz |
+| Model bandwidth against the transistors, every corner | 0.54 % | 0.61 % (ss_cold) | at most 5 % |
+| Model output baseline at 100 uA against the transistors | 0.21 mV | 0.31 mV (ss_cold) | at most 1 mV |
+| Model speed, transistors' CPU time over the model's on the first microsecond of a ranging train | 971 | at tt only | at least 1000, printed only |
 
-The crossings of transistor and resistor corners are held by signoff/crossings.toml, and the drawn core alone by signoff/tia_chain.toml (DRC, LVS and the chain's transimpedance). The real-number model and its agreement row are not built yet and stand in signoff/pending.
+The crossings of transistor and resistor corners are held by signoff/crossings.toml, and the drawn core alone by signoff/tia_chain.toml (DRC, LVS and the chain's transimpedance). All three configurations end in SIGNOFF PASS in that run, and their three planted faults (the DC-restore OTA's inputs swapped, the digits of the third coil swapped, the chain's n-well tied to vdd in the layout) are each caught. signoff/pending is empty. The model's speed is a stretch row, printed only, and its CPU times scatter by about a third from run to run (1193 in a scratch run of the same bench).
 
 ## 3. Real-number model
 
