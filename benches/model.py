@@ -84,6 +84,19 @@ def pwl(name, plus, minus, wave):
     return f"{name} {plus} {minus} pwl({points})"
 
 
+def run_logged(arguments, workdir, log_name):
+    """Runs a simulator, keeps its output in log_name, and returns the output,
+    its exit status and the CPU time it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(arguments, capture_output=True, text=True, cwd=workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run.stdout + run.stderr
+    with open(os.path.join(workdir, log_name), "w") as handle:
+        handle.write(log)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return log, run.returncode, cpu
+
+
 class Simulator:
     def __init__(self, workdir, header, netlist, root):
         self.workdir = workdir
@@ -94,12 +107,7 @@ class Simulator:
         path = os.path.join(self.workdir, name + ".sp")
         with open(path, "w") as handle:
             handle.write(f"* model bench, {name}\n" + "\n".join(self.preamble + body) + "\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=self.workdir)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = run.stdout + run.stderr
-        with open(os.path.join(self.workdir, name + ".log"), "w") as handle:
-            handle.write(log)
+        log, status, cpu = run_logged(["ngspice", "-b", path], self.workdir, name + ".log")
         values = {}
         for line in log.splitlines():
             words = line.split()
@@ -109,10 +117,9 @@ class Simulator:
                 except ValueError:
                     pass
         missing = [name_ for name_ in expected if name_ not in values]
-        if run.returncode != 0 or missing or re.search(r"^\s*error", log, re.I | re.M):
-            raise BenchError(f"deck {name} failed (exit {run.returncode}, missing {missing[:5]}); "
+        if status != 0 or missing or re.search(r"^\s*error", log, re.I | re.M):
+            raise BenchError(f"deck {name} failed (exit {status}, missing {missing[:5]}); "
                              f"see {name}.log")
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         return values, cpu
 
 
@@ -323,17 +330,11 @@ class Model:
             arguments.append(f"+output={output}")
         if stop is not None:
             arguments.append(f"+stop={stop:.9e}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run = subprocess.run(arguments, capture_output=True, text=True, cwd=self.workdir)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = run.stdout + run.stderr
-        with open(os.path.join(self.workdir, f"{name}_model.log"), "w") as handle:
-            handle.write(log)
-        if run.returncode != 0 or "FATAL" in log or "model_steps" not in log:
+        log, status, cpu = run_logged(arguments, self.workdir, f"{name}_model.log")
+        if status != 0 or "FATAL" in log or "model_steps" not in log:
             raise BenchError(f"model run {name} failed: " + log[-1500:])
         summary = dict(re.findall(r"^(model_\w+) = (\S+)", log, re.M))
         data = np.loadtxt(output, ndmin=2) if every else None
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         return data, {key: float(value) for key, value in summary.items()}, cpu
 
 

@@ -414,8 +414,8 @@ planted fault with the digits of the third coil swapped is caught.
 The 27-state network is updated at the fixed step by its exact discrete form, which
 is exact for a photocurrent that is straight between steps. Between returns, once
 the photocurrent has stood still for 1 ns and every node lies within 1 uV of its DC
-state, the chain is held at that DC state, which follows the slow sink current, until
-the photocurrent moves again.
+state, the chain is no longer stepped. It is set to its DC state at each update of the
+slow sink current, until the photocurrent moves again.
 
 9. What was not verified
 ------------------------

@@ -523,9 +523,9 @@ module kokpeak_rx #(
     // ------------------------------------------------------------------------
     // A chain whose photocurrent has not moved for QUIET_STEPS steps and whose
     // state lies within REST_V (nodes) and REST_A (coils, stages) of its DC
-    // state is held at that DC state, which then follows the slow sink
-    // current, until the photocurrent moves again. Long pulse trains spend
-    // most of their time there, at a small part of a step's cost.
+    // state is no longer stepped. It is set to its DC state at each update of
+    // the slow sink current, until the photocurrent moves again. Long pulse
+    // trains spend most of their time there, at a small part of a step's cost.
     localparam int  STATES      = 27;
     localparam int  LOOP_STEPS  = 64;
     localparam int  QUIET_STEPS = 50;
@@ -536,7 +536,6 @@ module kokpeak_rx #(
     real rx_now [0:STATES-1], rx_next [0:STATES-1], rx_sink [0:STATES-1];
     real rest_pd [0:STATES-1], rest_sink [0:STATES-1];
     real x [0:STATES-1], next [0:STATES-1];
-    real high [1:5], low [1:5];
     real pd_now, pd_next, sink, sense, unity, sense_sum, distance, bound;
     int  loop_count, quiet;
     bit  resting;
@@ -562,10 +561,6 @@ module kokpeak_rx #(
         end
         sense_per_pd   = (steady[O1][0] - steady[I1][0]) / rf[1];
         sense_per_sink = (steady[O1][1] - steady[I1][1]) / rf[1];
-        for (int k = 1; k <= 5; k++) begin
-            high[k] =  swing_up[k];
-            low[k]  = -swing_down[k];
-        end
 
         // start at rest at the photocurrent present at time zero
         #0;
@@ -599,11 +594,11 @@ module kokpeak_rx #(
                 `KEEP(21) `KEEP(22) `KEEP(23) `KEEP(24) `KEEP(25) `KEEP(26)
 
                 // stage output range
-                x[2]  = `CLIP(x[2],  low[1], high[1]);
-                x[4]  = `CLIP(x[4],  low[2], high[2]);
-                x[6]  = `CLIP(x[6],  low[3], high[3]);
-                x[8]  = `CLIP(x[8],  low[4], high[4]);
-                x[10] = `CLIP(x[10], low[5], high[5]);
+                x[2]  = `CLIP(x[2],  -swing_down[1], swing_up[1]);
+                x[4]  = `CLIP(x[4],  -swing_down[2], swing_up[2]);
+                x[6]  = `CLIP(x[6],  -swing_down[3], swing_up[3]);
+                x[8]  = `CLIP(x[8],  -swing_down[4], swing_up[4]);
+                x[10] = `CLIP(x[10], -swing_down[5], swing_up[5]);
                 out = op_out + x[OUT];
 
                 // settled: hold the DC state from here on
