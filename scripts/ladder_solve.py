@@ -62,29 +62,94 @@ def find_corner(args):
 # The stages are joined by 1 H chokes, which hold the DC operating point of the
 # chain and leave every node on its own above a few MHz. Deck A grounds each
 # stage input through 1 uF (or drives it for the gain) and loads the outputs,
-# deck B loads the inputs.
+# deck B loads the inputs. The chain takes its supply through vsense, so its
+# current can be read whatever feeds vddc.
 F_LOW = 10e6
 F_CAP = 1e9
 SECTIONS = 4
 
 
-def deck(header, netlist, kind, well=None):
+class DeckError(Exception):
+    pass
+
+
+def subckt_ports(netlist, name):
+    """Ports of .subckt NAME in a netlist file, in order and in lower case."""
+    try:
+        with open(netlist) as f:
+            lines = f.read().splitlines()
+    except OSError as error:
+        raise DeckError(f"cannot read {netlist}: {error.strerror}") from None
+    for number, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].lower().split()
+            return [port for port in ports if "=" not in port]
+    raise DeckError(f"no .subckt {name} in {netlist}")
+
+
+def instance(name, cell, ports, nodes):
+    """An instance line with every port of the cell named in nodes."""
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise DeckError(f"{cell} has the unknown port {', '.join(unknown)}")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+def supply_lines(well=None, supply=None, vddc=None):
+    """The chain's n-well and supply: the well at vdd or from well_bias, and vddc
+    at vdd, from an ideal source, or from chain_supply."""
+    if supply and vddc is not None:
+        raise DeckError("give the chain supply either as a netlist or as a voltage, not both")
+    lines = []
+    well_ports = subckt_ports(well, "well_bias") if well else []
+
+    # The well loop closes between pull and nw. A well bias without a pull
+    # port closes it between drive and nw.
+    if not well:
+        lines.append("vwell nw vdd 0")
+    elif "pull" in well_ports:
+        lines += [f".include {well}", instance("xwell", "well_bias", well_ports,
+                  {"nw": "nw", "pull": "nw", "drive": "drive", "vddc": "vddc", "vdd": "vdd", "vss": "0"})]
+    else:
+        lines += [f".include {well}", instance("xwell", "well_bias", well_ports,
+                  {"nw": "nw", "drive": "nw", "vdd": "vdd", "vss": "0"})]
+
+    if supply:
+        if "drive" not in well_ports or "pull" not in well_ports:
+            raise DeckError("chain_supply needs the drive port of a well_bias that has a pull port")
+        lines += [f".include {supply}", instance("xsupply", "chain_supply", subckt_ports(supply, "chain_supply"),
+                  {"vddc": "vddc", "drive": "drive", "vdd": "vdd", "vss": "0"})]
+    elif vddc is not None:
+        lines.append(f"vchain vddc 0 {vddc:.6g}")
+    else:
+        lines.append("vchain vddc vdd 0")
+
+    # Without the chain supply, nothing else loads the well bias's drive output.
+    if "pull" in well_ports and not supply:
+        lines.append("rdrive drive 0 1g")
+    return lines + ["vsense vddc chain_vdd 0"]
+
+
+def deck(header, netlist, kind, well=None, supply=None, vddc=None):
     lines = ["* ladder_solve stage admittances", header, f".include {netlist}",
              "vdd vdd 0 {vdd}",
-             "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vdd 0 tia_chain",
+             "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw chain_vdd 0 tia_chain",
              "cpd i1 0 250f", "cload o5 0 250f"]
-    # Without the well bias the chain's n-well sits on vdd, as at tt and ff.
-    if well:
-        lines += [f".include {well}", "xwell nw nw vdd 0 well_bias"]
-    else:
-        lines += ["vwell nw vdd 0"]
+    lines += supply_lines(well, supply, vddc)
     lines += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, SECTIONS + 1)]
     if kind == "A":
         lines += [f"cgnd{k} i{k} d{k} 1u\nvdrive{k} d{k} 0 dc 0 ac 0" for k in range(1, SECTIONS + 1)]
         lines += [f"iprobe{k} 0 o{k} dc 0 ac 0" for k in range(1, SECTIONS + 1)]
     else:
         lines += [f"iprobe{k} 0 i{k + 1} dc 0 ac 0" for k in range(1, SECTIONS + 1)]
-    lines += [".control", "set num_threads=1", "op"]
+    lines += [".control", "set num_threads=1", "op",
+              "let supply_v = v(chain_vdd)", "let supply_a = i(vsense)",
+              "echo supply = $&supply_v $&supply_a"]
     for k in range(1, SECTIONS + 1):
         node = f"o{k}" if kind == "A" else f"i{k + 1}"
         for name, freq in (("low", F_LOW), ("cap", F_CAP)):
@@ -112,7 +177,7 @@ def simulate(text, workdir, name):
                 values[parts[0]] = complex(float(parts[2]), float(parts[3]))
             except ValueError:
                 pass
-    expected = 2 * SECTIONS + (SECTIONS if name == "A" else 0)
+    expected = 1 + 2 * SECTIONS + (SECTIONS if name == "A" else 0)
     if run.returncode != 0 or len(values) != expected:
         sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
         sys.exit(f"ladder_solve: deck {name} gave {len(values)} of {expected} values")
@@ -174,6 +239,9 @@ def main():
     parser.add_argument("--custom", help="process,vdd,temp,rescap for a corner outside the limits file")
     parser.add_argument("--limits", default="signoff/kokpeak.limits.toml")
     parser.add_argument("--well", help="well_bias netlist that sets the chain's n-well")
+    supply_group = parser.add_mutually_exclusive_group()
+    supply_group.add_argument("--supply", help="chain_supply netlist that sets the chain's supply vddc")
+    supply_group.add_argument("--vddc", type=float, help="the chain's supply in volts, from an ideal source")
     args = parser.parse_args()
 
     corner = find_corner(args)
@@ -184,15 +252,32 @@ def main():
     well = os.path.abspath(args.well) if args.well else None
     if well and not os.path.isfile(well):
         sys.exit(f"ladder_solve: no netlist {well}")
+    supply = os.path.abspath(args.supply) if args.supply else None
+    if supply and not os.path.isfile(supply):
+        sys.exit(f"ladder_solve: no netlist {supply}")
+    if args.vddc is not None and not 0 < args.vddc <= corner["vdd"]:
+        sys.exit(f"ladder_solve: vddc of {args.vddc} V lies outside 0 to {corner['vdd']} V")
 
+    try:
+        decks = {kind: deck(header, netlist, kind, well, supply, args.vddc) for kind in ("A", "B")}
+    except DeckError as error:
+        sys.exit(f"ladder_solve: {error}")
     with tempfile.TemporaryDirectory() as workdir:
-        out_side = simulate(deck(header, netlist, "A", well), workdir, "A")
-        in_side = simulate(deck(header, netlist, "B", well), workdir, "B")
+        out_side = simulate(decks["A"], workdir, "A")
+        in_side = simulate(decks["B"], workdir, "B")
 
+    if supply:
+        source = f"chain_supply in {supply}"
+    elif args.vddc is not None:
+        source = f"ideal source at {args.vddc:g} V"
+    else:
+        source = "tied to vdd"
     print(f"corner = {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
           f"res/cap {corner.get('res', 'typical')})")
     print(f"netlist = {netlist}")
     print(f"well = {well or 'tied to vdd'}")
+    print(f"vddc = {source}")
+    print(f"chain supply = {out_side['supply'].real:.4f} V, {out_side['supply'].imag * 1e3:.3f} mA")
     print(f"R_f1 and C1 at the output of stage k, R_f2 and C2 at the input of stage k+1, "
           f"R at {F_LOW / 1e6:g} MHz, C at {F_CAP / 1e9:g} GHz")
     print(f"{'section':>8} {'R_f1_ohm':>9} {'C1_fF':>7} {'R_f2_ohm':>9} {'C2_fF':>7} {'R_T_ohm':>8} "

@@ -89,5 +89,120 @@ class BadInputs(unittest.TestCase):
             self.assertNotEqual(stop.exception.code, 0)
 
 
+# ----------------------------------------------------------------------------
+#  The chain's supply and well
+# ----------------------------------------------------------------------------
+WELL_TODAY = """.subckt well_bias nw drive vdd vss
+m1 drive nw vss vss nfet
+.ends
+"""
+WELL_SPLIT = """.subckt well_bias nw pull drive
++ vddc vdd vss
+m1 pull nw vss vss nfet
+.ends
+"""
+SUPPLY = """.subckt chain_supply vddc drive vdd vss
+m1 vddc drive vdd vdd pfet
+.ends
+"""
+
+
+class SupplyLines(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def netlist(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def test_chain_on_vdd_by_default(self):
+        lines = ladder.supply_lines()
+        self.assertIn("vwell nw vdd 0", lines)
+        self.assertIn("vchain vddc vdd 0", lines)
+        self.assertEqual(lines[-1], "vsense vddc chain_vdd 0")
+
+    def test_ideal_chain_supply(self):
+        lines = ladder.supply_lines(vddc=1.6953)
+        self.assertIn("vchain vddc 0 1.6953", lines)
+        self.assertNotIn("vchain vddc vdd 0", lines)
+        text = ladder.deck("* header", "chain.spice", "A", vddc=1.6953)
+        self.assertIn(" nw chain_vdd 0 tia_chain", text)
+        self.assertIn("echo supply = $&supply_v $&supply_a", text)
+
+    def test_well_bias_of_today(self):
+        well = self.netlist("well.spice", WELL_TODAY)
+        lines = ladder.supply_lines(well, vddc=1.77)
+        self.assertIn("xwell nw nw vdd 0 well_bias", lines)
+        self.assertIn("vchain vddc 0 1.77", lines)
+
+    def test_well_bias_with_chain_supply(self):
+        well = self.netlist("well.spice", WELL_SPLIT)
+        supply = self.netlist("supply.spice", SUPPLY)
+        lines = ladder.supply_lines(well, supply)
+        self.assertIn("xwell nw nw drive vddc vdd 0 well_bias", lines)
+        self.assertIn("xsupply vddc drive vdd 0 chain_supply", lines)
+        self.assertFalse(any(line.startswith(("vchain", "rdrive")) for line in lines))
+
+    def test_split_well_without_chain_supply_loads_drive(self):
+        well = self.netlist("well.spice", WELL_SPLIT)
+        lines = ladder.supply_lines(well, vddc=1.7)
+        self.assertIn("rdrive drive 0 1g", lines)
+        self.assertIn("vchain vddc 0 1.7", lines)
+
+    def test_chain_supply_needs_the_split_well(self):
+        supply = self.netlist("supply.spice", SUPPLY)
+        with self.assertRaises(ladder.DeckError):
+            ladder.supply_lines(self.netlist("well.spice", WELL_TODAY), supply)
+        with self.assertRaises(ladder.DeckError):
+            ladder.supply_lines(None, supply)
+
+    def test_netlist_and_voltage_together_fail(self):
+        well = self.netlist("well.spice", WELL_SPLIT)
+        supply = self.netlist("supply.spice", SUPPLY)
+        with self.assertRaises(ladder.DeckError):
+            ladder.supply_lines(well, supply, 1.7)
+
+    def test_unknown_port_fails(self):
+        well = self.netlist("well.spice", WELL_TODAY.replace("nw drive vdd vss", "nw drive enable vdd vss"))
+        with self.assertRaisesRegex(ladder.DeckError, "enable"):
+            ladder.supply_lines(well)
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(ladder.DeckError):
+            ladder.supply_lines(self.netlist("well.spice", SUPPLY))
+        with self.assertRaises(ladder.DeckError):
+            ladder.supply_lines(os.path.join(self.folder.name, "absent.spice"))
+
+
+class SupplyOptions(unittest.TestCase):
+
+    def run_script(self, *args):
+        return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True, cwd=ROOT)
+
+    def test_vddc_above_vdd_fails(self):
+        result = self.run_script("--corner", "ss_cold", "--vddc", "1.75")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("vddc", result.stderr)
+        self.assertNotIn("L_T_nH", result.stdout)
+
+    def test_garbled_vddc_fails(self):
+        for value in ("1.7V", "-0.2", "0"):
+            result = self.run_script("--vddc", value)
+            self.assertNotEqual(result.returncode, 0, value)
+            self.assertNotIn("L_T_nH", result.stdout)
+
+    def test_netlist_and_voltage_together_fail(self):
+        result = self.run_script("--vddc", "1.7", "--supply", "build/netlist/chain_supply.spice")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_supply_netlist_fails(self):
+        result = self.run_script("--supply", "build/netlist/absent.spice")
+        self.assertNotEqual(result.returncode, 0)
+
+
 if __name__ == "__main__":
     unittest.main()
