@@ -24,7 +24,7 @@ SWEEP   = "build/sweep"
 NEEDED  = ["build/netlist/tia_chain.spice", "build/extracted/tia_chain_merged.spice",
            "build/layout/tia_chain.gds"]
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FACTORS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
 COILS   = ["xl1", "xl2", "xl3", "xl4"]
 FIGURES = {"ac": ["bw_ghz", "zt_100mhz_dbohm", "peaking_db"], "pulse": ["overshoot_pct"]}
@@ -233,6 +233,16 @@ def wanted_figures(figures, bench):
     return found, failures
 
 
+def extension(bandwidth, shorted):
+    """Bandwidth with the coils over bandwidth with them shorted."""
+    values = []
+    for name, value in (("bandwidth", bandwidth), ("shorted bandwidth", shorted)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SweepError(f"{name} '{value}' is not a positive number")
+        values.append(float(value))
+    return values[0] / values[1]
+
+
 def signoff_ran(returncode, output):
     """signoff exits 1 when a row of the specification is missed, which a sweep
     expects, so only a missing figure or curve is a failure then."""
@@ -404,13 +414,24 @@ def failure_lines(cases):
     return ["", f"Failures among the {count} simulations:"] + ["  " + line for line in lines]
 
 
+def extension_text(case, shorted, corner):
+    bandwidth = case.results.get(corner, {}).get("bw_ghz")
+    try:
+        return f"{extension(bandwidth, shorted.results.get(corner, {}).get('bw_ghz')):.2f}"
+    except SweepError:
+        return "failed"
+
+
 def sweep_record(cases, revision):
+    chosen = next(case for case in cases if case.label == "1.0")
+    shorted = next(case for case in cases if case.label == "shorted")
     lines = ["# sweep_lt.txt    written by make sweep-lt, do not edit",
              f"# commit {revision}",
              "",
              f"The inter-stage coils of {TOP} scaled together by the L_T factor, and shorted",
              "with the half-sections kept. ac and pulse benches on the extracted core. bw_ghz is",
-             "the first fall 3 dB below the 100 MHz level, as the ac bench measures it.",
+             "the first fall 3 dB below the 100 MHz level, as the ac bench measures it, and",
+             "extension is bw_ghz over that of the coils-shorted chain at the same corner.",
              ""]
     rows = [["L_T factor"] + [f"{name} (nH)" for name in COILS]]
     for case in cases:
@@ -419,11 +440,14 @@ def sweep_record(cases, revision):
 
     names = FIGURES["ac"] + FIGURES["pulse"]
     for corner in CORNERS:
-        rows = [["L_T factor"] + names]
+        rows = [["L_T factor"] + names + ["extension"]]
         for case in cases:
             figures = case.results.get(corner, {})
-            rows.append([case.label] + [figure_text(figures, name) for name in names])
+            rows.append([case.label] + [figure_text(figures, name) for name in names]
+                        + [extension_text(case, shorted, corner) if case is not shorted else ""])
         lines += ["", f"## {corner}", ""] + table(rows)
+        lines += ["", f"The chosen coils extend the bandwidth {extension_text(chosen, shorted, corner)} times "
+                  "over the coils-shorted chain."]
     return lines + failure_lines(cases)
 
 
@@ -489,7 +513,7 @@ def plot(png, revision):
     labels = [f"{factor:.1f}" for factor in FACTORS] + ["shorted"]
     names = [f"lt_{label}" for label in labels]
     colours = plt.get_cmap("viridis")
-    figure, axes = plt.subplots(2, 2, figsize=(9, 6.5), dpi=100, sharex=True, sharey=True)
+    figure, axes = plt.subplots(2, 3, figsize=(12, 6.5), dpi=100, sharex=True, sharey=True)
     missing = []
     for axis, corner in zip(axes.flat, CORNERS):
         for number, (label, name) in enumerate(zip(labels, names)):
@@ -513,15 +537,21 @@ def plot(png, revision):
         axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 10, 20])
         axis.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5", "10", "20"])
         axis.grid(True, which="both", color="0.9", linewidth=0.5)
-    for axis in axes[1]:
+    # The legend takes the place of the sixth plot, so the one above it shows its own frequencies.
+    columns = axes.shape[1]
+    spare = axes.flat[len(CORNERS)]
+    spare.set_axis_off()
+    above = axes.flat[len(CORNERS) - columns]
+    above.tick_params(labelbottom=True)
+    for axis in list(axes[1][:len(CORNERS) - columns]) + [above]:
         axis.set_xlabel("Frequency (GHz)")
     for axis in axes[:, 0]:
         axis.set_ylabel("Zt / Zt(100 MHz) (dB)")
     handles, legend_labels = axes.flat[0].get_legend_handles_labels()
-    figure.legend(handles, legend_labels, loc="upper center", ncol=8, fontsize=8, frameon=False)
+    spare.legend(handles, legend_labels, loc="center", fontsize=9, frameon=False)
     figure.text(0.5, 0.01, f"Extracted core, inter-stage coils scaled by L_T or shorted. "
                 f"Run: make sweep-lt, commit {revision}.", ha="center", fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(png, dpi=100, pil_kwargs={"optimize": True})
     if missing:
         print("sweep_coils: no curve for " + ", ".join(missing), file=sys.stderr)

@@ -1,5 +1,5 @@
 # ============================================================================
-#  test_sweep_coils.py    Tests of the coil sweep's edits and parsing
+#  test_sweep_coils.py    Tests of the coil sweep's edits, parsing and record
 # ============================================================================
 import importlib.util
 import os
@@ -193,6 +193,55 @@ class Figures(unittest.TestCase):
                 sweep.read_curve(path)
             with self.assertRaises(sweep.SweepError):
                 sweep.read_curve(os.path.join(folder, "absent.txt"))
+
+
+# ----------------------------------------------------------------------------
+#  Bandwidth extension
+# ----------------------------------------------------------------------------
+class Extension(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(sweep.extension(2.937, 1.764), 1.665, places=3)
+        self.assertEqual(sweep.extension(3.0, 1.5), 2.0)
+
+    def test_unequal_values_in_both_orders(self):
+        self.assertEqual(sweep.extension(3.0, 1.5), 2.0)
+        self.assertEqual(sweep.extension(1.5, 3.0), 0.5)
+
+    def test_missing_or_garbled_fails(self):
+        for bad in (None, float("nan"), float("inf"), 0.0, -2.0, "2.9", True):
+            with self.assertRaises(sweep.SweepError):
+                sweep.extension(bad, 1.764)
+            with self.assertRaises(sweep.SweepError):
+                sweep.extension(2.937, bad)
+
+    def make_cases(self):
+        cases = []
+        for label, bandwidth in (("0.4", 2.0), ("1.0", 3.3), ("1.6", 4.2), ("shorted", 1.5)):
+            case = sweep.Case(f"lt_{label}", label, "", "", [1e-9] * 4)
+            for corner in sweep.CORNERS:
+                case.results[corner] = {"bw_ghz": bandwidth, "zt_100mhz_dbohm": 66.0,
+                                        "peaking_db": 0.5, "overshoot_pct": 8.0}
+            cases.append(case)
+        return cases
+
+    def test_record_prints_each_corner(self):
+        lines = sweep.sweep_record(self.make_cases(), "abc1234")
+        chosen = [line for line in lines if line.startswith("The chosen coils extend")]
+        self.assertEqual(len(chosen), len(sweep.CORNERS))
+        self.assertTrue(all("2.20 times" in line for line in chosen))
+        figures = lines[lines.index("## tt"):]
+        rows = [line.split() for line in figures if line.startswith(("0.4 ", "1.6 "))]
+        self.assertEqual([row[-1] for row in rows], ["1.33", "2.80"] * len(sweep.CORNERS))
+        self.assertIn("## ff_hot", lines)
+
+    def test_record_with_failed_shorted_chain(self):
+        cases = self.make_cases()
+        del cases[-1].results["ss_cold"]["bw_ghz"]
+        lines = sweep.sweep_record(cases, "abc1234")
+        chosen = [line for line in lines if line.startswith("The chosen coils extend")]
+        self.assertIn("failed times", chosen[1])
+        self.assertIn("2.20 times", chosen[0])
 
 
 if __name__ == "__main__":
