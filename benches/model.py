@@ -214,26 +214,44 @@ def stage_parameters(stages):
 
 
 # ----------------------------------------------------------------------------
-#  Half-section capacitors
+#  Coils and half-section capacitors
 # ----------------------------------------------------------------------------
-def half_section_capacitors(sim, root):
-    sizes = {}
+# ngspice prints each element's value inside the receiver that the transistor
+# runs instantiate, so the model holds exactly the netlist's coils and never a
+# copy of them. An inductor or resistor reports its value before its
+# multiplier m and a capacitor after it, so the first two are divided by m.
+# The MIM capacitor is the kit's subcircuit, whose capacitance is its element c1.
+def passive_vectors():
+    def coil(path):
+        return (f"@l.{path}.l1[inductance] / @l.{path}.l1[m]",
+                f"@r.{path}.r1[resistance] / @r.{path}.r1[m]")
+
+    vectors = {}
+    for k in range(1, STAGES):
+        vectors[f"section{k}_lt"], vectors[f"section{k}_lt_r"] = coil(f"xdut.xrx.xl{k}")
     for side in ("in", "out"):
-        with open(os.path.join(root, "spice", f"mderived_{side}.spice")) as handle:
-            match = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", handle.read())
-        if not match:
-            raise BenchError(f"no MIM capacitor in spice/mderived_{side}.spice")
-        sizes[side] = match.groups()
-    body = []
-    for side, (width, length) in sizes.items():
-        body += [f"v{side} n{side} 0 dc 0 ac 1",
-                 f"x{side} n{side} 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length} mf=1 m=1"]
-    body += [".control", "set num_threads=1", f"ac lin 1 {F_CAP} {F_CAP}"]
-    for side in sizes:
-        body += [f"let c_{side}_ff = imag(-i(v{side})) / (2 * pi * {F_CAP}) * 1e15", f"print c_{side}_ff"]
+        for arm in ("series", "shunt"):
+            vectors[f"half_{side}_{arm}_l"], vectors[f"half_{side}_{arm}_r"] = \
+                coil(f"xdut.xrx.x{side}.x{arm}")
+        vectors[f"half_{side}_c"] = f"@c.xdut.xrx.x{side}.xcap.c1[capacitance]"
+    return vectors
+
+
+def coil_parameters(sim):
+    vectors = passive_vectors()
+    # A resistor's multiplier reads 0 until the temperature pass away from
+    # 27 C, so the values are read after an operating point.
+    body = RECEIVER + [f"ipd vss junction dc {OP_AMBIENT}", ".control", "set num_threads=1",
+                       "set numdgt=12", "op"]
+    for name, vector in vectors.items():
+        body += [f"let {name} = {vector}", f"print {name}"]
     body.append(".endc")
-    values, _ = sim.run("half_sections", body, ["c_in_ff", "c_out_ff"])
-    return {"half_in_c": values["c_in_ff"][0] * 1e-15, "half_out_c": values["c_out_ff"][0] * 1e-15}
+    values, _ = sim.run("coils", body, list(vectors))
+    params = {name: values[name][0] for name in vectors}
+    for name, value in params.items():
+        if not value > 0:
+            raise BenchError(f"{name} reads {value:.3g} in the receiver netlist")
+    return params
 
 
 # ----------------------------------------------------------------------------
@@ -402,10 +420,10 @@ def show(name, value):
 # ----------------------------------------------------------------------------
 #  Bench
 # ----------------------------------------------------------------------------
-def characterise(sim, root, workdir, corner):
+def characterise(sim, workdir, corner):
     stages, well_mv = characterise_stages(sim)
     params = stage_parameters(stages)
-    params.update(half_section_capacitors(sim, root))
+    params.update(coil_parameters(sim))
     loop, baselines = characterise_loop(sim)
     params.update(loop)
     params.update(swing_parameters(sim))
@@ -419,6 +437,7 @@ def characterise(sim, root, workdir, corner):
         show(f"section{k}_rt_ohm", rf1 * rf2 / (rf1 + rf2))
         show(f"section{k}_c1_ff", params[f"section{k}_c1"] * 1e15)
         show(f"section{k}_c2_ff", params[f"section{k}_c2"] * 1e15)
+        show(f"section{k}_lt_nh", params[f"section{k}_lt"] * 1e9)
     for k in range(1, STAGES + 1):
         show(f"stage{k}_rf_ohm", params[f"stage{k}_rf"])
         show(f"stage{k}_cf_ff", params[f"stage{k}_cf"] * 1e15)
@@ -518,7 +537,7 @@ def main():
     root = os.getcwd()
     try:
         sim = Simulator(workdir, header, netlist, root)
-        baselines = characterise(sim, root, workdir, corner)
+        baselines = characterise(sim, workdir, corner)
         model = Model(workdir, root)
         if args.speed:
             speed(sim, model)

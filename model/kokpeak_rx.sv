@@ -37,31 +37,15 @@ module kokpeak_rx #(
 );
 
     // ------------------------------------------------------------------------
-    //  Coils and half-sections the chain expects
+    //  Photodiode and load, as in the benches
     // ------------------------------------------------------------------------
     localparam real PI      = 3.141592653589793;
-    localparam real COIL_Q  = 8.0;
-    localparam real COIL_F  = 2.0e9;
-    localparam real L_T1    = 10.0e-9;
-    localparam real L_T2    = 2.9e-9;
-    localparam real L_T3    = 2.9e-9;
-    localparam real L_T4    = 2.2e-9;
-    localparam real L_IN_S  = 1.19e-9;     // input half-section, series arm
-    localparam real L_IN_P  = 2.12e-9;     // input half-section, shunt arm
-    localparam real L_OUT_S = 0.836e-9;    // output half-section, series arm
-    localparam real L_OUT_P = 1.49e-9;     // output half-section, shunt arm
-
-    // Photodiode and load, as in the benches
     localparam real C_PD    = 250e-15;
     localparam real R_PD    = 20.0;
     localparam real R_SHUNT = 10e6;
     localparam real C_LOAD  = 250e-15;
 
     localparam real DT = STEP_PS * 1e-12;
-
-    function automatic real coil_r(input real l);
-        coil_r = 2.0 * PI * COIL_F * l / COIL_Q;
-    endfunction
 
     // ------------------------------------------------------------------------
     //  Parameters from the model bench
@@ -73,8 +57,11 @@ module kokpeak_rx #(
     real swing_up [1:5], swing_down [1:5];
     real rf1 [1:4], c1 [1:4], rf2 [1:4], c2 [1:4];
     real loop_sink [1:3], loop_gain [1:3], loop_unity [1:3];
+    real lt [1:4], lt_r [1:4];
+    real half_in_series_l, half_in_series_r, half_in_shunt_l, half_in_shunt_r;
+    real half_out_series_l, half_out_series_r, half_out_shunt_l, half_out_shunt_r;
 
-    localparam int PARAM_COUNT = 64;
+    localparam int PARAM_COUNT = 80;
     string names [0:PARAM_COUNT-1];
     bit    seen  [0:PARAM_COUNT-1];
 
@@ -101,6 +88,14 @@ module kokpeak_rx #(
             names[57 + k] = $sformatf("loop%0d_gain", k);
             names[60 + k] = $sformatf("loop%0d_unity_hz", k);
         end
+        for (int k = 1; k <= 4; k++) begin
+            names[63 + k] = $sformatf("section%0d_lt", k);
+            names[67 + k] = $sformatf("section%0d_lt_r", k);
+        end
+        names[72] = "half_in_series_l";   names[73] = "half_in_series_r";
+        names[74] = "half_in_shunt_l";    names[75] = "half_in_shunt_r";
+        names[76] = "half_out_series_l";  names[77] = "half_out_series_r";
+        names[78] = "half_out_shunt_l";   names[79] = "half_out_shunt_r";
     endtask
 
     task automatic store(input string name, input real value);
@@ -128,6 +123,14 @@ module kokpeak_rx #(
             6: op_out     = value;
             7: op_ambient = value;
             8: sink_max   = value;
+            72: half_in_series_l  = value;
+            73: half_in_series_r  = value;
+            74: half_in_shunt_l   = value;
+            75: half_in_shunt_r   = value;
+            76: half_out_series_l = value;
+            77: half_out_series_r = value;
+            78: half_out_shunt_l  = value;
+            79: half_out_shunt_r  = value;
             default:
                 if      (index <= 13) gm[index - 8]          = value;
                 else if (index <= 18) delay[index - 13]      = value;
@@ -141,7 +144,9 @@ module kokpeak_rx #(
                 else if (index <= 54) c2[index - 50]         = value;
                 else if (index <= 57) loop_sink[index - 54]  = value;
                 else if (index <= 60) loop_gain[index - 57]  = value;
-                else                  loop_unity[index - 60] = value;
+                else if (index <= 63) loop_unity[index - 60] = value;
+                else if (index <= 67) lt[index - 63]         = value;
+                else                  lt_r[index - 67]       = value;
         endcase
     endtask
 
@@ -433,15 +438,13 @@ module kokpeak_rx #(
     localparam int O1       = 2;
 
     task automatic receiver_network;
-        real l_t [1:4];
-        l_t[1] = L_T1; l_t[2] = L_T2; l_t[3] = L_T3; l_t[4] = L_T4;
         new_network(14, 2);
 
         // photodiode and input half-section
         add_capacitor(JUNCTION, GROUND, C_PD);
         add_conductance(JUNCTION, GROUND, 1.0 / R_SHUNT);
-        add_coil(JUNCTION, I1, L_IN_S, R_PD + coil_r(L_IN_S));
-        add_coil(I1, SHUNT_IN, L_IN_P, coil_r(L_IN_P));
+        add_coil(JUNCTION, I1, half_in_series_l, R_PD + half_in_series_r);
+        add_coil(I1, SHUNT_IN, half_in_shunt_l, half_in_shunt_r);
         add_capacitor(SHUNT_IN, GROUND, half_in_c);
         add_input(JUNCTION, 0, 1.0);
         add_input(I1, 1, -1.0);
@@ -457,7 +460,7 @@ module kokpeak_rx #(
         for (int k = 1; k <= 4; k++) begin
             add_capacitor(2 * k, GROUND, c1[k]);
             add_conductance(2 * k, GROUND, 1.0 / rf1[k]);
-            add_coil(2 * k, 2 * k + 1, l_t[k], coil_r(l_t[k]));
+            add_coil(2 * k, 2 * k + 1, lt[k], lt_r[k]);
             add_capacitor(2 * k + 1, GROUND, c2[k]);
             add_conductance(2 * k + 1, GROUND, 1.0 / rf2[k]);
         end
@@ -465,9 +468,9 @@ module kokpeak_rx #(
         add_conductance(10, GROUND, 1.0 / output_r);
 
         // output half-section and load
-        add_coil(10, SHUNT_OUT, L_OUT_P, coil_r(L_OUT_P));
+        add_coil(10, SHUNT_OUT, half_out_shunt_l, half_out_shunt_r);
         add_capacitor(SHUNT_OUT, GROUND, half_out_c);
-        add_coil(10, OUT, L_OUT_S, coil_r(L_OUT_S));
+        add_coil(10, OUT, half_out_series_l, half_out_series_r);
         add_capacitor(OUT, GROUND, C_LOAD);
         assemble();
     endtask

@@ -4,6 +4,7 @@
 # ============================================================================
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,7 @@ import ladder_solve  # noqa: E402
 import model as bench  # noqa: E402
 
 CASES   = os.path.join(HERE, "cases", "model")
+COILS   = os.path.join(CASES, "coils")
 MODEL   = os.path.join(ROOT, "model", "kokpeak_rx.sv")
 TB      = os.path.join(ROOT, "model", "kokpeak_rx_tb.sv")
 PARAMS  = os.path.join(CASES, "tt.params")
@@ -57,10 +59,6 @@ def read_params(path):
 # ----------------------------------------------------------------------------
 # Nodal admittances of the same elements that the model holds, solved at each
 # frequency: an answer that shares no code with the model's time stepping.
-def coil(l, s):
-    return s * l + 2 * math.pi * 2e9 * l / 8
-
-
 def chain_transimpedance(p, f):
     s = 2j * math.pi * f
     nodes = ["j", "i1", "o1", "i2", "o2", "i3", "o3", "i4", "o4", "i5", "o5", "out"]
@@ -74,21 +72,23 @@ def chain_transimpedance(p, f):
             y[index[a], index[b]] -= admittance
             y[index[b], index[a]] -= admittance
 
+    def coil(name):
+        return s * p[name + "_l"] + p[name + "_r"]
+
     add("j", None, s * 250e-15 + 1 / 10e6)
-    add("j", "i1", 1 / (20 + coil(1.19e-9, s)))
-    add("i1", None, 1 / (coil(2.12e-9, s) + 1 / (s * p["half_in_c"])))
+    add("j", "i1", 1 / (20 + coil("half_in_series")))
+    add("i1", None, 1 / (coil("half_in_shunt") + 1 / (s * p["half_in_c"])))
     add("i1", None, 1 / p["input_r"] + s * p["input_c"])
-    coils = [10e-9, 2.9e-9, 2.9e-9, 2.2e-9]
     for k in range(1, 6):
         add(f"i{k}", f"o{k}", 1 / p[f"stage{k}_rf"] + s * p[f"stage{k}_cf"])
         y[index[f"o{k}"], index[f"i{k}"]] += p[f"stage{k}_gm"] / (1 + s * p[f"stage{k}_delay"])
     for k in range(1, 5):
         add(f"o{k}", None, 1 / p[f"section{k}_rf1"] + s * p[f"section{k}_c1"])
-        add(f"o{k}", f"i{k + 1}", 1 / coil(coils[k - 1], s))
+        add(f"o{k}", f"i{k + 1}", 1 / (s * p[f"section{k}_lt"] + p[f"section{k}_lt_r"]))
         add(f"i{k + 1}", None, 1 / p[f"section{k}_rf2"] + s * p[f"section{k}_c2"])
     add("o5", None, 1 / p["output_r"] + s * p["output_c"])
-    add("o5", None, 1 / (coil(1.49e-9, s) + 1 / (s * p["half_out_c"])))
-    add("o5", "out", 1 / coil(0.836e-9, s))
+    add("o5", None, 1 / (coil("half_out_shunt") + 1 / (s * p["half_out_c"])))
+    add("o5", "out", 1 / coil("half_out_series"))
     add("out", None, s * 250e-15)
     current = np.zeros(len(nodes), complex)
     current[index["j"]] = 1
@@ -171,16 +171,20 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(volts[-1], -1e-3 * rf1 * rf2 / (rf1 + r_coil + rf2), delta=1e-9)
 
 
+def write_params(path, params):
+    with open(path, "w") as handle:
+        handle.writelines(f"{name} {value:.9e}\n" for name, value in params.items())
+
+
 class Chain(unittest.TestCase):
     """The whole model against the frequency-domain solution of its network."""
 
-    def test_chain_bandwidth_and_transimpedance(self):
-        params = read_params(PARAMS)
+    def check_chain(self, params):
         freqs = bench.FREQS
         direct = np.array([chain_transimpedance(params, f) for f in freqs])
         direct_bw, direct_zt = bench.bandwidth(freqs, direct)
         with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
-            shutil.copy(PARAMS, os.path.join(workdir, "kokpeak_rx.params"))
+            write_params(os.path.join(workdir, "kokpeak_rx.params"), params)
             binary = compile_model(workdir, "kokpeak_rx_tb", [TB], step_ps=2.0)
             stimulus = os.path.join(workdir, "step.txt")
             with open(stimulus, "w") as handle:
@@ -194,6 +198,24 @@ class Chain(unittest.TestCase):
         self.assertAlmostEqual(model_zt, direct_zt, delta=0.05)
         # inverting: more photocurrent takes the output down
         self.assertLess(data[-1, 1], data[0, 1])
+        return model_bw
+
+    def test_chain_bandwidth_and_transimpedance(self):
+        self.check_chain(read_params(PARAMS))
+
+    def test_coils_from_the_parameter_file(self):
+        # The third coil with its digits swapped, 9.2 nH for 2.9 nH, and the
+        # half-sections' arms swapped; the model must follow each.
+        params = read_params(PARAMS)
+        bandwidth = self.check_chain(params)
+        swapped = dict(params, section3_lt=9.2e-9, section3_lt_r=params["section3_lt_r"] * 9.2 / 2.9)
+        self.assertGreater(abs(self.check_chain(swapped) / bandwidth - 1), 0.02)
+        arms = dict(params)
+        for side in ("in", "out"):
+            for unit in ("l", "r"):
+                arms[f"half_{side}_series_{unit}"] = params[f"half_{side}_shunt_{unit}"]
+                arms[f"half_{side}_shunt_{unit}"] = params[f"half_{side}_series_{unit}"]
+        self.check_chain(arms)
 
 
 # ----------------------------------------------------------------------------
@@ -259,6 +281,90 @@ class ParameterFile(unittest.TestCase):
     def test_negative_capacitance(self):
         lines = [("section2_c1 -9e-14" if line.startswith("section2_c1") else line) for line in self.good]
         self.assert_fails(lines, "must be positive")
+
+    def test_missing_coil(self):
+        lines = [line for line in self.good if not line.startswith("section3_lt ")]
+        self.assert_fails(lines, "parameter section3_lt is missing")
+
+    def test_missing_half_section_coil(self):
+        lines = [line for line in self.good if not line.startswith("half_out_shunt_r")]
+        self.assert_fails(lines, "parameter half_out_shunt_r is missing")
+
+    def test_garbled_coil(self):
+        lines = [("half_in_series_l 1.19n" if line.startswith("half_in_series_l") else line)
+                 for line in self.good]
+        self.assert_fails(lines, "expected a name and a number")
+
+    def test_coil_twice(self):
+        self.assert_fails(self.good + ["section2_lt_r 4.6"], "parameter section2_lt_r given twice")
+
+    def test_zero_coil(self):
+        lines = [("section4_lt 0" if line.startswith("section4_lt ") else line) for line in self.good]
+        self.assert_fails(lines, "must be positive")
+
+
+# ----------------------------------------------------------------------------
+#  Coils read from the netlist
+# ----------------------------------------------------------------------------
+# ngspice reads a receiver of known passives at -20 C: coils of 1 ohm per nH,
+# a MIM stand-in of 1 fF/um2, and m = 2 on xl2 and on the output capacitor.
+COIL_ANSWERS = {
+    "section1_lt": 11e-9,       "section1_lt_r": 11.0,
+    "section2_lt": 1.55e-9,     "section2_lt_r": 1.55,
+    "section3_lt": 4.7e-9,      "section3_lt_r": 4.7,
+    "section4_lt": 2.3e-9,      "section4_lt_r": 2.3,
+    "half_in_series_l": 1.3e-9,  "half_in_series_r": 1.3,
+    "half_in_shunt_l": 2.5e-9,   "half_in_shunt_r": 2.5,
+    "half_in_c": 30e-15,
+    "half_out_series_l": 0.9e-9, "half_out_series_r": 0.9,
+    "half_out_shunt_l": 1.7e-9,  "half_out_shunt_r": 1.7,
+    "half_out_c": 56e-15,
+}
+
+
+class CoilReader(unittest.TestCase):
+    def read(self, root):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            sim = bench.Simulator(workdir, os.path.join(COILS, "kit.spice"),
+                                  os.path.join(COILS, "cells.spice"), root)
+            return bench.coil_parameters(sim)
+
+    def edited_root(self, workdir, name, old, new):
+        root = os.path.join(workdir, "root")
+        shutil.copytree(COILS, root)
+        path = os.path.join(root, "spice", name)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+        return root
+
+    def test_known_values(self):
+        params = self.read(COILS)
+        self.assertEqual(sorted(params), sorted(COIL_ANSWERS))
+        for name, value in COIL_ANSWERS.items():
+            self.assertAlmostEqual(params[name] / value, 1.0, delta=1e-9, msg=name)
+
+    def test_names_match_the_model(self):
+        with open(MODEL) as handle:
+            text = handle.read()
+        for name in COIL_ANSWERS:
+            pattern = re.sub(r"[1-4]", "%0d", name, count=1) if name.startswith("section") else name
+            self.assertIn(f'"{pattern}"', text, name)
+
+    def test_missing_coil(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            root = self.edited_root(workdir, "kokpeak_rx.spice", "xl4    o4 i5 coil l=2.3n\n",
+                                    "rl4    o4 i5 1\n")
+            with self.assertRaisesRegex(bench.BenchError, "deck coils failed"):
+                self.read(root)
+
+    def test_garbled_coil(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            root = self.edited_root(workdir, "mderived_in.spice", "l=2.5n", "l=x2.5n")
+            with self.assertRaisesRegex(bench.BenchError, "deck coils failed"):
+                self.read(root)
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ module section_tb;
     localparam real LT      = 3e-9;
     localparam real RF2     = 400.0;
     localparam real C2      = 120e-15;
+    localparam real R_COIL  = 2.0 * 3.141592653589793 * 2e9 * LT / 8.0;   // Q of 8 at 2 GHz
     localparam int  GROUND  = -1;
 
     real x [0:2], next [0:2];
@@ -56,7 +57,7 @@ module section_tb;
         receiver.new_network(2, 1);
         receiver.add_capacitor(0, GROUND, C1);
         receiver.add_conductance(0, GROUND, 1.0 / RF1);
-        receiver.add_coil(0, 1, LT, receiver.coil_r(LT));
+        receiver.add_coil(0, 1, LT, R_COIL);
         receiver.add_capacitor(1, GROUND, C2);
         receiver.add_conductance(1, GROUND, 1.0 / RF2);
         receiver.add_input(0, 0, -1.0);

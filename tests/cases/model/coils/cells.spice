@@ -1,0 +1,3 @@
+* ============================================================================
+*  cells.spice    No cells: the reader's receiver holds only passives
+* ============================================================================

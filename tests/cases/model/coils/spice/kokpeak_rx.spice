@@ -1,0 +1,27 @@
+* ============================================================================
+*  kokpeak_rx.spice    Receiver passives with known values
+* ============================================================================
+.include ../build/netlist/tia_chain.spice
+.include coil.spice
+.include mderived_in.spice
+.include mderived_out.spice
+
+* The chain is left out, and a resistor closes each stage instead. xl2 and
+* the output half-section's capacitor carry m = 2.
+.subckt kokpeak_rx_open pd out vdd vss o1 o2 o3 o4 o5
+xin    pd i1 vss mderived_in
+rstage1 i1 o1 1k
+xl1    o1 i2 coil l=11n
+rstage2 i2 o2 1k
+xl2    o2 i3 coil l=3.1n m=2
+rstage3 i3 o3 1k
+xl3    o3 i4 coil l=4.7n
+rstage4 i4 o4 1k
+xl4    o4 i5 coil l=2.3n
+rstage5 i5 o5 1k
+xout   o5 out vss mderived_out
+.ends kokpeak_rx_open
+
+.subckt kokpeak_rx pd out vdd vss
+xrx pd out vdd vss o1 o2 o3 o4 o5 kokpeak_rx_open
+.ends kokpeak_rx
