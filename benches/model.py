@@ -130,23 +130,30 @@ RECEIVER = ["vground vss 0 0", "vsupply vdd vss {vdd}", "xpd junction pd vss pho
 # ----------------------------------------------------------------------------
 #  Stage characterisation
 # ----------------------------------------------------------------------------
-# The chain runs at the receiver's operating point, with its loops and well
-# bias, but 1 H chokes take the place of the coils and 1 uF to a probe source
-# holds every stage node at AC ground. Driving one node at a time gives each
-# stage's admittance parameters y11, y21, y12 and y22.
+# The chain runs at the receiver's operating point, on the vddc that the chain
+# supply sets and with its loops and well bias wired as in kokpeak_rx, but 1 H
+# chokes take the place of the coils and 1 uF to a probe source holds every
+# stage node at AC ground. Driving one node at a time gives each stage's
+# admittance parameters y11, y21, y12 and y22.
+#
+# vddc is held at AC ground too. Its decoupling does that in the signal band,
+# but at 10 MHz, where gm is read, the header's output impedance would
+# degenerate the driven stage through the shared supply.
 def characterise_stages(sim):
     nodes = [f"i{k}" for k in range(1, STAGES + 1)] + [f"o{k}" for k in range(1, STAGES + 1)]
     body = ["vground vss 0 0", "vsupply vdd vss {vdd}",
-            "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vdd vss tia_chain",
+            "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vddc vss tia_chain",
             "xfilter_in i1 sense_in vss dcr_filter", "xfilter_fb o1 sense_fb vss dcr_filter",
             "xota sense_in sense_fb hold vdd vss dcr_ota", "xsink i1 hold vdd vss dcr_sink",
-            "xwell nw nw vdd vss well_bias", f"iambient vss i1 dc {OP_AMBIENT}"]
+            "xwell nw nw drive vddc vdd vss well_bias", "xsupply vddc drive vdd vss chain_supply",
+            f"iambient vss i1 dc {OP_AMBIENT}"]
     body += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, STAGES)]
+    body.append("chold_vddc vddc vss 1u")
     for node in nodes:
         body += [f"chold_{node} {node} d_{node} 1u", f"vprobe_{node} d_{node} vss dc 0 ac 0"]
     body += [".control", "set num_threads=1", "set numdgt=12", "op",
-             "let well_mv = (v(vdd) - v(nw)) * 1e3", "print well_mv"]
-    expected = ["well_mv"]
+             "let well_mv = (v(vdd) - v(nw)) * 1e3", "let vddc_v = v(vddc)", "print well_mv vddc_v"]
+    expected = ["well_mv", "vddc_v"]
     for k in range(1, STAGES + 1):
         for drive in (f"i{k}", f"o{k}"):
             body.append(f"alter vprobe_{drive} acmag=1")
@@ -179,7 +186,7 @@ def characterise_stages(sim):
         # The transconductance, y21 - y12, lags by its phase at F_CAP.
         forward = y(k, "oi", "cap") - y(k, "io", "cap")
         stages[k]["delay"] = -math.atan2(forward.imag, forward.real) / omega
-    return stages, values["well_mv"][0]
+    return stages, values["well_mv"][0], values["vddc_v"][0]
 
 
 def stage_parameters(stages):
@@ -237,7 +244,9 @@ def passive_vectors():
     return vectors
 
 
-def coil_parameters(sim):
+def receiver_parameters(sim):
+    """The coils and capacitors of the receiver, and its chain supply and
+    well voltage at the operating point."""
     vectors = passive_vectors()
     # A resistor's multiplier reads 0 until the temperature pass away from
     # 27 C, so the values are read after an operating point.
@@ -245,13 +254,22 @@ def coil_parameters(sim):
                        "set numdgt=12", "op"]
     for name, vector in vectors.items():
         body += [f"let {name} = {vector}", f"print {name}"]
-    body.append(".endc")
-    values, _ = sim.run("coils", body, list(vectors))
+    body += ["let vddc_v = v(xdut.xrx.vddc)", "let well_mv = (v(vdd) - v(xdut.nw)) * 1e3",
+             "print vddc_v well_mv", ".endc"]
+    values, _ = sim.run("coils", body, list(vectors) + ["vddc_v", "well_mv"])
     params = {name: values[name][0] for name in vectors}
     for name, value in params.items():
         if not value > 0:
             raise BenchError(f"{name} reads {value:.3g} in the receiver netlist")
-    return params
+    return params, values["vddc_v"][0], values["well_mv"][0]
+
+
+# The stage deck wires the chain, its supply and its well by hand, so it must
+# find the receiver's own operating point, within 1 mV on each.
+def same_operating_point(stage_vddc, stage_well_mv, receiver_vddc, receiver_well_mv):
+    if abs(stage_vddc - receiver_vddc) > 1e-3 or abs(stage_well_mv - receiver_well_mv) > 1.0:
+        raise BenchError(f"the stages run at vddc {stage_vddc:.4f} V and well {stage_well_mv:.1f} mV, "
+                         f"the receiver at {receiver_vddc:.4f} V and {receiver_well_mv:.1f} mV")
 
 
 # ----------------------------------------------------------------------------
@@ -262,7 +280,7 @@ def coil_parameters(sim):
 def characterise_loop(sim):
     body = ["vground vss 0 0", "vsupply vdd vss {vdd}", "ipd vss junction dc 1u",
             "xpd junction pd vss photodiode",
-            "xdut pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 ota hold nw nw kokpeak_rx_open",
+            "xdut pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 ota hold nw nw drive drive kokpeak_rx_open",
             "cload out vss 250f", "vprobe hold ota dc 0 ac 0", "iprobe vss hold dc 0 ac 0",
             ".control", "set num_threads=1", "save v(out) v(ota) v(hold) i(vprobe) @r.xdut.xsink.xrdeg.rbody[i]"]
     expected = []
@@ -421,14 +439,17 @@ def show(name, value):
 #  Bench
 # ----------------------------------------------------------------------------
 def characterise(sim, workdir, corner):
-    stages, well_mv = characterise_stages(sim)
+    stages, well_mv, vddc = characterise_stages(sim)
     params = stage_parameters(stages)
-    params.update(coil_parameters(sim))
+    passives, receiver_vddc, receiver_well_mv = receiver_parameters(sim)
+    params.update(passives)
+    same_operating_point(vddc, well_mv, receiver_vddc, receiver_well_mv)
     loop, baselines = characterise_loop(sim)
     params.update(loop)
     params.update(swing_parameters(sim))
     write_params(os.path.join(workdir, "kokpeak_rx.params"), params, corner)
 
+    show("vddc_v", vddc)
     show("well_mv", well_mv)
     for k in range(1, STAGES + 1):
         show(f"stage{k}_gm_ms", params[f"stage{k}_gm"] * 1e3)

@@ -327,7 +327,7 @@ class CoilReader(unittest.TestCase):
         with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
             sim = bench.Simulator(workdir, os.path.join(COILS, "kit.spice"),
                                   os.path.join(COILS, "cells.spice"), root)
-            return bench.coil_parameters(sim)
+            return bench.receiver_parameters(sim)
 
     def edited_root(self, workdir, name, old, new):
         root = os.path.join(workdir, "root")
@@ -341,10 +341,12 @@ class CoilReader(unittest.TestCase):
         return root
 
     def test_known_values(self):
-        params = self.read(COILS)
+        params, vddc, well_mv = self.read(COILS)
         self.assertEqual(sorted(params), sorted(COIL_ANSWERS))
         for name, value in COIL_ANSWERS.items():
             self.assertAlmostEqual(params[name] / value, 1.0, delta=1e-9, msg=name)
+        self.assertAlmostEqual(vddc, 1.8 * 100 / 101, delta=1e-9)
+        self.assertAlmostEqual(well_mv, 18.0, delta=1e-6)
 
     def test_names_match_the_model(self):
         with open(MODEL) as handle:
@@ -365,6 +367,22 @@ class CoilReader(unittest.TestCase):
             root = self.edited_root(workdir, "mderived_in.spice", "l=2.5n", "l=x2.5n")
             with self.assertRaisesRegex(bench.BenchError, "deck coils failed"):
                 self.read(root)
+
+
+class OperatingPoint(unittest.TestCase):
+    def test_within_a_millivolt(self):
+        bench.same_operating_point(1.7000, 120.0, 1.7009, 120.9)
+        bench.same_operating_point(1.7009, 120.9, 1.7000, 120.0)
+
+    def test_supply_apart(self):
+        for stage, receiver in ((1.700, 1.702), (1.702, 1.700)):
+            with self.assertRaises(bench.BenchError):
+                bench.same_operating_point(stage, 120.0, receiver, 120.0)
+
+    def test_well_apart(self):
+        for stage, receiver in ((0.0, 2.0), (2.0, 0.0)):
+            with self.assertRaises(bench.BenchError):
+                bench.same_operating_point(1.7, stage, 1.7, receiver)
 
 
 if __name__ == "__main__":
