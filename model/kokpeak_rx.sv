@@ -527,8 +527,9 @@ module kokpeak_rx #(
     // A chain whose photocurrent has not moved for QUIET_STEPS steps and whose
     // state lies within REST_V (nodes) and REST_A (coils, stages) of its DC
     // state is no longer stepped. It is set to its DC state at each update of
-    // the slow sink current, until the photocurrent moves again. Long pulse
-    // trains spend most of their time there, at a small part of a step's cost.
+    // the slow sink current, until the photocurrent moves again, and sleeps
+    // between those updates. Long pulse trains spend most of their time there,
+    // at a small part of a step's cost.
     localparam int  STATES      = 27;
     localparam int  LOOP_STEPS  = 64;
     localparam int  QUIET_STEPS = 50;
@@ -540,8 +541,23 @@ module kokpeak_rx #(
     real rest_pd [0:STATES-1], rest_sink [0:STATES-1];
     real x [0:STATES-1], next [0:STATES-1];
     real pd_now, pd_next, sink, sense, unity, sense_sum, distance, bound;
-    int  loop_count, quiet;
+    int  loop_count, quiet, skipped;
     bit  resting;
+    realtime asleep;
+
+    // Waits at most 'limit' steps, or until the photocurrent moves, and ends
+    // on the step grid; 'steps' is the number of steps waited.
+    task automatic rest_until(input int limit, output int steps);
+        asleep = $realtime;
+        fork : nap
+            #(limit * STEP_PS);
+            @(pd);
+        join_any
+        disable nap;
+        steps = int'($ceil(($realtime - asleep) / STEP_PS - 1e-6));
+        if (steps < 1) steps = 1;
+        #(asleep + steps * STEP_PS - $realtime);
+    endtask
 
     `define STEP(r) next[r] = `ROW27(phi_rx, r, x) + rx_now[r] * (pd_now - op_ambient) \
         + rx_next[r] * (pd_next - op_ambient) + rx_sink[r] * (sink - loop_sink[1]);
@@ -578,7 +594,16 @@ module kokpeak_rx #(
         resting    = 1'b1;
 
         forever begin
-            #(STEP_PS);
+            // The rested state holds between loop updates, so each step slept
+            // through only adds its term to the sensed current.
+            if (resting) begin
+                rest_until(LOOP_STEPS - loop_count, skipped);
+                skipped    = skipped - 1;
+                sense_sum  = sense_sum + skipped * (x[O1] - x[I1]);
+                loop_count = loop_count + skipped;
+            end
+            else
+                #(STEP_PS);
             pd_next = pd;
 
             if (pd_next != pd_now) begin
