@@ -130,23 +130,30 @@ RECEIVER = ["vground vss 0 0", "vsupply vdd vss {vdd}", "xpd junction pd vss pho
 # ----------------------------------------------------------------------------
 #  Stage characterisation
 # ----------------------------------------------------------------------------
-# The chain runs at the receiver's operating point, with its loops and well
-# bias, but 1 H chokes take the place of the coils and 1 uF to a probe source
-# holds every stage node at AC ground. Driving one node at a time gives each
-# stage's admittance parameters y11, y21, y12 and y22.
+# The chain runs at the receiver's operating point, on the vddc that the chain
+# supply sets and with its loops and well bias wired as in kokpeak_rx, but 1 H
+# chokes take the place of the coils and 1 uF to a probe source holds every
+# stage node at AC ground. Driving one node at a time gives each stage's
+# admittance parameters y11, y21, y12 and y22.
+#
+# vddc is held at AC ground too. Its decoupling does that in the signal band,
+# but at 10 MHz, where gm is read, the header's output impedance would
+# degenerate the driven stage through the shared supply.
 def characterise_stages(sim):
     nodes = [f"i{k}" for k in range(1, STAGES + 1)] + [f"o{k}" for k in range(1, STAGES + 1)]
     body = ["vground vss 0 0", "vsupply vdd vss {vdd}",
-            "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vdd vss tia_chain",
+            "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vddc vss tia_chain",
             "xfilter_in i1 sense_in vss dcr_filter", "xfilter_fb o1 sense_fb vss dcr_filter",
             "xota sense_in sense_fb hold vdd vss dcr_ota", "xsink i1 hold vdd vss dcr_sink",
-            "xwell nw nw vdd vss well_bias", f"iambient vss i1 dc {OP_AMBIENT}"]
+            "xwell nw nw drive vddc vdd vss well_bias", "xsupply vddc drive vdd vss chain_supply",
+            f"iambient vss i1 dc {OP_AMBIENT}"]
     body += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, STAGES)]
+    body.append("chold_vddc vddc vss 1u")
     for node in nodes:
         body += [f"chold_{node} {node} d_{node} 1u", f"vprobe_{node} d_{node} vss dc 0 ac 0"]
     body += [".control", "set num_threads=1", "set numdgt=12", "op",
-             "let well_mv = (v(vdd) - v(nw)) * 1e3", "print well_mv"]
-    expected = ["well_mv"]
+             "let well_mv = (v(vdd) - v(nw)) * 1e3", "let vddc_v = v(vddc)", "print well_mv vddc_v"]
+    expected = ["well_mv", "vddc_v"]
     for k in range(1, STAGES + 1):
         for drive in (f"i{k}", f"o{k}"):
             body.append(f"alter vprobe_{drive} acmag=1")
@@ -179,7 +186,7 @@ def characterise_stages(sim):
         # The transconductance, y21 - y12, lags by its phase at F_CAP.
         forward = y(k, "oi", "cap") - y(k, "io", "cap")
         stages[k]["delay"] = -math.atan2(forward.imag, forward.real) / omega
-    return stages, values["well_mv"][0]
+    return stages, values["well_mv"][0], values["vddc_v"][0]
 
 
 def stage_parameters(stages):
@@ -214,26 +221,55 @@ def stage_parameters(stages):
 
 
 # ----------------------------------------------------------------------------
-#  Half-section capacitors
+#  Coils and half-section capacitors
 # ----------------------------------------------------------------------------
-def half_section_capacitors(sim, root):
-    sizes = {}
+# ngspice prints each element's value inside the receiver that the transistor
+# runs instantiate, so the model holds exactly the netlist's coils and never a
+# copy of them. An inductor or resistor reports its value before its
+# multiplier m and a capacitor after it, so the first two are divided by m.
+# The MIM capacitor is the kit's subcircuit, whose capacitance is its element c1.
+def passive_vectors():
+    def coil(path):
+        return (f"@l.{path}.l1[inductance] / @l.{path}.l1[m]",
+                f"@r.{path}.r1[resistance] / @r.{path}.r1[m]")
+
+    vectors = {}
+    for k in range(1, STAGES):
+        vectors[f"section{k}_lt"], vectors[f"section{k}_lt_r"] = coil(f"xdut.xrx.xl{k}")
     for side in ("in", "out"):
-        with open(os.path.join(root, "spice", f"mderived_{side}.spice")) as handle:
-            match = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", handle.read())
-        if not match:
-            raise BenchError(f"no MIM capacitor in spice/mderived_{side}.spice")
-        sizes[side] = match.groups()
-    body = []
-    for side, (width, length) in sizes.items():
-        body += [f"v{side} n{side} 0 dc 0 ac 1",
-                 f"x{side} n{side} 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length} mf=1 m=1"]
-    body += [".control", "set num_threads=1", f"ac lin 1 {F_CAP} {F_CAP}"]
-    for side in sizes:
-        body += [f"let c_{side}_ff = imag(-i(v{side})) / (2 * pi * {F_CAP}) * 1e15", f"print c_{side}_ff"]
-    body.append(".endc")
-    values, _ = sim.run("half_sections", body, ["c_in_ff", "c_out_ff"])
-    return {"half_in_c": values["c_in_ff"][0] * 1e-15, "half_out_c": values["c_out_ff"][0] * 1e-15}
+        for arm in ("series", "shunt"):
+            vectors[f"half_{side}_{arm}_l"], vectors[f"half_{side}_{arm}_r"] = \
+                coil(f"xdut.xrx.x{side}.x{arm}")
+        vectors[f"half_{side}_c"] = f"@c.xdut.xrx.x{side}.xcap.c1[capacitance]"
+    return vectors
+
+
+def receiver_parameters(sim):
+    """The coils and capacitors of the receiver, and its chain supply and
+    well voltage at the operating point."""
+    vectors = passive_vectors()
+    # A resistor's multiplier reads 0 until the temperature pass away from
+    # 27 C, so the values are read after an operating point.
+    body = RECEIVER + [f"ipd vss junction dc {OP_AMBIENT}", ".control", "set num_threads=1",
+                       "set numdgt=12", "op"]
+    for name, vector in vectors.items():
+        body += [f"let {name} = {vector}", f"print {name}"]
+    body += ["let vddc_v = v(xdut.xrx.vddc)", "let well_mv = (v(vdd) - v(xdut.nw)) * 1e3",
+             "print vddc_v well_mv", ".endc"]
+    values, _ = sim.run("coils", body, list(vectors) + ["vddc_v", "well_mv"])
+    params = {name: values[name][0] for name in vectors}
+    for name, value in params.items():
+        if not value > 0:
+            raise BenchError(f"{name} reads {value:.3g} in the receiver netlist")
+    return params, values["vddc_v"][0], values["well_mv"][0]
+
+
+# The stage deck wires the chain, its supply and its well by hand, so it must
+# find the receiver's own operating point, within 1 mV on each.
+def same_operating_point(stage_vddc, stage_well_mv, receiver_vddc, receiver_well_mv):
+    if abs(stage_vddc - receiver_vddc) > 1e-3 or abs(stage_well_mv - receiver_well_mv) > 1.0:
+        raise BenchError(f"the stages run at vddc {stage_vddc:.4f} V and well {stage_well_mv:.1f} mV, "
+                         f"the receiver at {receiver_vddc:.4f} V and {receiver_well_mv:.1f} mV")
 
 
 # ----------------------------------------------------------------------------
@@ -244,7 +280,7 @@ def half_section_capacitors(sim, root):
 def characterise_loop(sim):
     body = ["vground vss 0 0", "vsupply vdd vss {vdd}", "ipd vss junction dc 1u",
             "xpd junction pd vss photodiode",
-            "xdut pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 ota hold nw nw kokpeak_rx_open",
+            "xdut pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 ota hold nw nw drive drive kokpeak_rx_open",
             "cload out vss 250f", "vprobe hold ota dc 0 ac 0", "iprobe vss hold dc 0 ac 0",
             ".control", "set num_threads=1", "save v(out) v(ota) v(hold) i(vprobe) @r.xdut.xsink.xrdeg.rbody[i]"]
     expected = []
@@ -402,15 +438,18 @@ def show(name, value):
 # ----------------------------------------------------------------------------
 #  Bench
 # ----------------------------------------------------------------------------
-def characterise(sim, root, workdir, corner):
-    stages, well_mv = characterise_stages(sim)
+def characterise(sim, workdir, corner):
+    stages, well_mv, vddc = characterise_stages(sim)
     params = stage_parameters(stages)
-    params.update(half_section_capacitors(sim, root))
+    passives, receiver_vddc, receiver_well_mv = receiver_parameters(sim)
+    params.update(passives)
+    same_operating_point(vddc, well_mv, receiver_vddc, receiver_well_mv)
     loop, baselines = characterise_loop(sim)
     params.update(loop)
     params.update(swing_parameters(sim))
     write_params(os.path.join(workdir, "kokpeak_rx.params"), params, corner)
 
+    show("vddc_v", vddc)
     show("well_mv", well_mv)
     for k in range(1, STAGES + 1):
         show(f"stage{k}_gm_ms", params[f"stage{k}_gm"] * 1e3)
@@ -419,6 +458,7 @@ def characterise(sim, root, workdir, corner):
         show(f"section{k}_rt_ohm", rf1 * rf2 / (rf1 + rf2))
         show(f"section{k}_c1_ff", params[f"section{k}_c1"] * 1e15)
         show(f"section{k}_c2_ff", params[f"section{k}_c2"] * 1e15)
+        show(f"section{k}_lt_nh", params[f"section{k}_lt"] * 1e9)
     for k in range(1, STAGES + 1):
         show(f"stage{k}_rf_ohm", params[f"stage{k}_rf"])
         show(f"stage{k}_cf_ff", params[f"stage{k}_cf"] * 1e15)
@@ -518,7 +558,7 @@ def main():
     root = os.getcwd()
     try:
         sim = Simulator(workdir, header, netlist, root)
-        baselines = characterise(sim, root, workdir, corner)
+        baselines = characterise(sim, workdir, corner)
         model = Model(workdir, root)
         if args.speed:
             speed(sim, model)
