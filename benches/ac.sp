@@ -22,12 +22,13 @@ cload    out      vss  250f
 * the DC-restore corner, at the first fall below it.
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.nw)
+save v(out) v(vdd) v(xdut.nw) v(xdut.xrx.vddc)
 
-* Well voltage below vdd
+* Well voltage below vdd and the chain supply
 op
 let well_mv = (v(vdd) - v(xdut.nw)) * 1e3
-print well_mv
+let vddc_v  = v(xdut.xrx.vddc)
+print well_mv vddc_v
 
 ac dec 100 1meg 20g
 

@@ -12,7 +12,7 @@ vground  vss      0    0
 vsupply  vdd      vss  {vdd}
 ipd      vss      junction  dc 1u
 xpd      junction pd   vss  photodiode
-xdut     pd out vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 hold hold nw nw kokpeak_rx_open
+xdut     pd out vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 hold hold nw nw drive drive kokpeak_rx_open
 cload    out      vss  250f
 
 * ----------------------------------------------------------------------------

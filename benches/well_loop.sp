@@ -1,6 +1,6 @@
 * Kokpeak well-bias loop gain and phase margin
 * ============================================================================
-*  well_loop.sp    Double-injection probe between drive and nw
+*  well_loop.sp    Double-injection probe between pull and nw
 * ============================================================================
 .include ../spice/kokpeak_rx.spice
 .include photodiode.spice
@@ -13,23 +13,23 @@ vground  vss      0    0
 vsupply  vdd      vss  {vdd}
 ipd      vss      junction  dc 1u
 xpd      junction pd   vss  photodiode
-xdut     pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold drive nw kokpeak_rx_open
+xdut     pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold pull nw drive drive kokpeak_rx_open
 cload    out      vss  250f
 
 * ----------------------------------------------------------------------------
 *  Loop probe
 * ----------------------------------------------------------------------------
-* The well bias drives nw through drive, and nw carries the decoupling, the
-* replica and the chain. A series voltage source and a current source into nw
+* The well bias drives nw through pull, and nw carries the decoupling, the
+* replicas and the chain. A series voltage source and a current source into nw
 * take the two injections in turn. The DC current through vprobe is the
 * current that the well bias sinks from nw.
-vprobe   nw       drive  dc 0  ac 0
+vprobe   nw       pull   dc 0  ac 0
 iprobe   vss      nw     dc 0  ac 0
 
 * ----------------------------------------------------------------------------
 *  Measurements
 * ----------------------------------------------------------------------------
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(drive)/v(nw) under voltage
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(pull)/v(nw) under voltage
 * injection, Ti = i(vprobe) / (1 - i(vprobe)) under 1 A into nw. Where the
 * well rests at vdd the sink is off, the loop gain stays below 0 dB, and only
 * peak_gain_db is printed. Elsewhere the margin is taken at the first and the
@@ -40,7 +40,7 @@ iprobe   vss      nw     dc 0  ac 0
 * whole well current as base current at the top forward gain of 19.
 .control
 set num_threads=1
-save v(vdd) v(drive) v(nw) i(vprobe) i(vsubstrate)
+save v(vdd) v(pull) v(nw) i(vprobe) i(vsubstrate)
 
 op
 let well_mv            = (v(vdd) - v(nw)) * 1e3
@@ -54,7 +54,7 @@ set summary = $curplot
 
 alter vprobe acmag = 1
 ac dec 40 1 100meg
-let tv = -v(drive) / v(nw)
+let tv = -v(pull) / v(nw)
 set voltage_run = $curplot
 alter vprobe acmag = 0
 

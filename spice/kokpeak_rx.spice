@@ -6,6 +6,7 @@
 .include ../build/netlist/dcr_ota.spice
 .include ../build/netlist/dcr_sink.spice
 .include ../build/netlist/well_bias.spice
+.include ../build/netlist/chain_supply.spice
 .include coil.spice
 .include mderived_in.spice
 .include mderived_out.spice
@@ -14,11 +15,12 @@
 *  Receiver with every local loop open
 * ----------------------------------------------------------------------------
 * The stage loops close through f1 to f5, the DC-restore loop through ota
-* and hold, and the well bias through drive and nw, so one netlist serves the
-* stability benches and the receiver.
-.subckt kokpeak_rx_open pd out vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 ota hold drive nw
+* and hold, the well bias through pull and nw, and the header through drive
+* and supply_drive, so one netlist serves the stability benches and the
+* receiver.
+.subckt kokpeak_rx_open pd out vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 ota hold pull nw drive supply_drive
 xin    pd i1 vss mderived_in
-xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 nw vdd vss tia_chain
+xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 nw vddc vss tia_chain
 * Coils are 0.37 L_T (section 1), 0.94 L_T (sections 2, 3) and 0.64 L_T
 * (section 4) of the flat solve on the extracted core at tt. L_T spans 1 to
 * 65 nH over corners, so the values were picked on the pulse response at tt,
@@ -36,13 +38,14 @@ xfilter_fb  f1 sense_fb vss dcr_filter
 xota        sense_in sense_fb ota vdd vss dcr_ota
 xsink       i1 hold vdd vss dcr_sink
 
-* Well bias of the chain pfets
-xwell       nw drive vdd vss well_bias
+* Well bias and chain supply
+xwell       nw pull drive vddc vdd vss well_bias
+xsupply     vddc supply_drive vdd vss chain_supply
 .ends kokpeak_rx_open
 
 * ----------------------------------------------------------------------------
 *  Receiver
 * ----------------------------------------------------------------------------
 .subckt kokpeak_rx pd out vdd vss
-xrx pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold nw nw kokpeak_rx_open
+xrx pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold nw nw drive drive kokpeak_rx_open
 .ends kokpeak_rx
