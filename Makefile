@@ -57,7 +57,7 @@ layout-png: $(LAYOUT)/tia_chain.gds
 # ----------------------------------------------------------------------------
 #  Tests and benches
 # ----------------------------------------------------------------------------
-BENCHES := ac noise pulse overload dcop dcr_loop stages well_loop startup power ranging model
+BENCHES := ac noise pulse overload dcop dcr_loop stages well_loop startup supply power ranging model
 JOBS    ?= 2
 
 .PHONY: test sim ladder crossings
@@ -108,7 +108,7 @@ $(VENV):
 # Each block's shortest bench once at every crossing of signoff/crossings.toml.
 # The record keeps what each run printed, failures too, and is committed.
 CROSSINGS        := ss_lores_cold ff_lowv_hot ff_hires_cold ff_hires_hot
-CROSSING_BENCHES := ac pulse dcop well_loop
+CROSSING_BENCHES := ac pulse dcop well_loop supply
 
 crossings: netlist extract
 	@mkdir -p records
