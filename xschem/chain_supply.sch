@@ -30,7 +30,7 @@ C {lab_pin.sym} -180 -430 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -370 0 1 {name=l2 sig_type=std_logic lab=vddc}
 C {lab_pin.sym} -220 -400 0 0 {name=l3 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -180 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {7.5 mm in 5 um units: 0.57 ohm fully on at ss_cold, 4.4 mV for the 7.5 mA of the chain and both replicas, and 6.5 to 9 pF of gate} -110 -410 0 0 0.2 0.2 {}
+T {7.5 mm in 5 um units: 0.57 ohm fully on at ss_cold, 4.3 mV for the 7.5 mA of the chain and both replicas, and 6.5 to 9 pF of gate} -110 -410 0 0 0.2 0.2 {}
 T {Header amplifier, referred to vdd so that the gate follows the supply} 1300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=Mdrive
 L=0.5
