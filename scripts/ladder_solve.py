@@ -263,6 +263,11 @@ def main():
     except DeckError as error:
         sys.exit(f"ladder_solve: {error}")
     with tempfile.TemporaryDirectory() as workdir:
+        # The sign-off runs bin multi-finger devices by their finger width
+        # (ngbehavior=hsa), and the wide reference pairs of well_bias lie
+        # outside every bin by their total width.
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ngbehavior=hsa\n")
         out_side = simulate(decks["A"], workdir, "A")
         in_side = simulate(decks["B"], workdir, "B")
 

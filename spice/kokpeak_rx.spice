@@ -21,18 +21,17 @@
 .subckt kokpeak_rx_open pd out vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 ota hold pull nw drive supply_drive
 xin    pd i1 vss mderived_in
 xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 nw vddc vss tia_chain
-* Coils chosen on the pulse response at every corner, with the chain held to
-* its upper current threshold by the chain supply. The ladder solve puts the
-* flat L_T at 18, 29 and 65 nH for section 1 at ff_cold, tt and ss_cold, and
-* at 2.9, 3.5 and 6.2 nH for sections 2 and 3. Larger coils would still help
-* tt and ss_cold, so the set sits on ff_cold's 10 % overshoot budget (figures
-* taken with an ideal chain supply).
-*   xl1  1.1 of ff_cold's flat value, twice the drawn core's 10 nH
+* Coils chosen on the pulse response at every corner, with the chain held
+* to its upper current threshold by the chain supply. The ladder solve puts
+* the flat L_T of section 1 at 19, 29 and 66 nH at ff_cold, tt and ss_cold,
+* and of sections 2 and 3 at 3.1, 3.5 and 6.3 nH. Larger coils would still
+* help tt and ss_cold, so the set sits on ff_cold's 10 % overshoot budget.
+*   xl1  ff_cold's flat value, twice the drawn core's 10 nH
 *   xl2  twice the drawn core's 2.9 nH, the most bandwidth at tt for each
 *        point of overshoot at ff_cold
 *   xl3  as xl2
-*   xl4  0.76 of tt's flat value, because 4.4 nH takes ff_cold from 9.2 to
-*        12.3 % overshoot
+*   xl4  0.77 of tt's flat value, because 4.4 nH raises ff_cold's overshoot
+*        from 10.0 to 13.4 % and its peaking past 1 dB
 xl1    o1 i2 coil l=20n
 xl2    o2 i3 coil l=5.8n
 xl3    o3 i4 coil l=5.8n
