@@ -112,6 +112,10 @@ $(VENV):
 # ----------------------------------------------------------------------------
 # Each block's shortest bench once at every crossing of signoff/crossings.toml.
 # The record keeps what each run printed, failures too, and is committed.
+# signoff sim judges every row at the corner it is given, even outside the
+# row's own corners, so the supply bench exits 1 at every crossing: the
+# header's drop is judged where it regulates and its margin where it is fully
+# on. signoff run judges each row at its own corners only.
 CROSSINGS        := ss_lores_cold ff_lowv_hot ff_hires_cold ff_hires_hot
 CROSSING_BENCHES := ac pulse dcop well_loop supply
 

@@ -79,7 +79,33 @@ found them, unless a run of the sign-off configuration is named.
    row is not at risk there, but the figure moves by GHz for a few tenths of a dB,
    and the L_T sweep shows the ff_cold overshoot passing 15 % at 1.2 times the
    chosen coils (records/sweep_lt.txt). The lumped coils have no self-resonance,
-   so a drawn coil will move this hump.
+   so a drawn coil will move this hump. The chain supply of Section 7 now holds
+   the fast corners near 4.5 and 8.1 mA, and the hump is gone (Section 1.9).
+
+1.9 Coils aligned again on the chain supply
+   With the chain supply holding the fast corners near the current of the slow ones,
+   the coils were chosen again on the pulse response at every corner. With every coil
+   doubled (20, 5.8, 5.8 and 4.4 nH) ff_cold and ff_hot overshot by 12.3 and 12.1 %
+   against the 10 % budget, and the plan had expected 8.3 to 9.9 %. The last coil
+   was lowered to 3.0 nH. A first coil of 15 to 17 nH left the fast corners on a
+   shelf about 2.5 dB down from 4 to 7 GHz, which read 6.5 to 7.2 GHz against the
+   5.5 GHz ceiling, so it stays at 20 nH. These cases were run with the chain on an
+   ideal supply set to each corner's threshold current (scratch runs). The stage-1
+   input node falls 2.6 dB by 3 GHz at tt, so bandwidth past about 3 GHz comes only
+   from peaking in the later sections, which the fast corners turn into overshoot.
+   The set therefore sits on ff_cold's overshoot budget, and the coils extend the
+   bandwidth less than the plan's aim of 1.8 times at tt and 1.3 times at ss_cold
+   (records/sweep_lt.txt). About 60 coil sets in four grid scans and a larger input
+   series coil all met the same limit, between 2.94 and 3.01 GHz at tt for 9.2 to
+   10.2 % at ff_cold.
+
+1.10 Regulated tt slower than planned
+   Held to the upper threshold (5.9 mA), tt runs its chain on about 1.78 V and reads
+   3.06 GHz with the chosen coils, against about 3.5 GHz in the plan. With every
+   coil doubled, tt read 3.14 GHz at 5.9 mA and 3.76 GHz on vdd (scratch runs on an
+   ideal supply), so the threshold costs tt about 0.6 GHz. It is kept, because a
+   higher threshold at 27 C lifts ff_cold and ff_hot with it.
+
 
 2. DC-restore loop
 ------------------
@@ -165,6 +191,31 @@ found them, unless a run of the sign-off configuration is named.
    current that the well bias draws is mostly the charge of the nw decoupling, so
    startup prints the largest forward bias against its settled value instead.
 
+3.7 Output noise past 2 GHz
+   ``onoise_total`` read nan with the chain on a supply of its own, so the noise
+   bench integrates the output density itself, by the trapezoid rule on two even
+   grids (1 MHz steps to 100 MHz, then 10 MHz steps to 20 GHz). It agrees with
+   grids of 1 MHz and 0.1 MHz within 0.004 % (scratch run).
+
+3.8 Start-up bench CPU time with two replicas
+   The second replica made a start-up run take 87 s at a 5 ns step. The maximum
+   step is now 10 ns, checked once against 5 ns: 18.571 against 18.568 us at tt and
+   25.632 against 25.632 us at ss_cold, about 45 s a corner.
+
+3.9 Ladder solve on a model bin that does not exist
+   The reference pairs of the upper threshold are 1600 um wide in 160 fingers. The
+   sign-off runs set ngbehavior=hsa, which bins a multi-finger device by its finger
+   width, but the ladder solve ran ngspice without it, so its decks found no model
+   for them and stopped. It now writes the same setting into its run folder.
+
+3.10 Rows judged outside their corners while designing
+   ``signoff sim`` judges every row of a bench at the corner that it is given, even
+   where the row's own corners leave that corner out. The supply bench therefore
+   exits 1 at every crossing in records/crossings.txt, because the header's drop is
+   judged where the header regulates and its margin where it is fully on, and the
+   same happens at tt in a single run. ``signoff run`` judges each row at its own
+   corners only.
+
 4. Well bias
 ------------
 
@@ -219,7 +270,68 @@ found them, unless a run of the sign-off configuration is named.
    35 us budget (limit 50 us). The well loop crosses over at 31 kHz there and its
    forward bias overshoots by 21 mV (658 mV against 637 mV) near 30 us, and the
    output settles only after the well. The Miller capacitor was kept for the
-   70 deg margin.
+   70 deg margin. With the chain supply and its thresholds the well settles in
+   28.1 us and the output in 26.2 us at ss_cold (scratch run of the startup
+   bench).
+
+4.10 Thresholds that followed the resistor corner
+   Both thresholds first came from the one PTAT reference, which scales as 1/R, and
+   the corners pair ff with resistors low. The lower threshold then stood at
+   5.71 mA of chain current at ff_cold, and an upper one kept above it at 1.083
+   times held ff_cold at 6.5 mA instead of about 4.5 mA. With the chosen coils it
+   read 7.65 GHz, 2.39 dB of peaking and 24.4 % overshoot there, and scaling the
+   coils down until ff_cold passed left tt at 2.5 GHz. The upper threshold now
+   comes from two references whose resistor corners cancel: a weak-inversion loop
+   over n-diffusion against p-diffusion, and one over n-diffusion against
+   res_high_po with generic poly, each with a resistor in both legs that move by the
+   same ohms at both resistor corners. The difference, 4.50 times the first less
+   3.58 times the second, rises 1.8 times from -20 to 85 C because the legs'
+   temperature coefficients differ. The lower threshold still follows the PTAT
+   reference, and four devices cut it at 0.98 of the upper one, so the two never
+   cross. ff_cold now regulates at 4.49 mA (scratch run of the supply bench).
+
+4.11 Diffusion resistor subcircuits
+   The kit's res_generic_pd subcircuit sizes its junction diodes as if its width and
+   length were in metres, so it leaks microamperes and its current moves in coarse
+   steps. Both diffusion resistors are therefore plain resistor elements with the
+   kit's own rndiff and rpdiff models, without their junctions, which carry no
+   signal. ngspice ignores the models' tref, so their temperature coefficients are
+   referred to 27 C.
+
+4.12 Errors multiplied by the subtraction
+   The difference of two references multiplies the error of each part about five
+   times. Pfet mirrors of L = 4 um gave a threshold sigma of 13 % and a spread of
+   13 % over the corners. Mirrors of L = 16 um and pairs 200 um wide bring the
+   sigma to about 4 % at ff_cold, and larger devices only reach 3.6 %, because many
+   parts of similar size add. The kit narrows diffusion resistors at ff and widens
+   them at ss, which moved the poly reference by 4 % and the threshold by about
+   15 %, so the resistor widths (4, 5 and 8 um) are set to balance it (scratch runs
+   of a prototype that predicted the receiver's thresholds within 0.3 %).
+
+4.13 Well pulled while the header drops
+   A copy of the header amplifier's driver, a 4 um pfet into the well sink's output,
+   was too weak against the sink's limit, and left the well 27 mV below vdd in some
+   ff_cold samples while the header dropped 190 mV. The copy now feeds the sink's
+   source and turns the sink off, and the well stays within 0.1 mV of vdd there.
+
+4.14 Power-good that never released
+   The first power-good detectors sat on the pfet halves of the replicas, which stand
+   at 0.66 V at ss_cold, below the detectors' threshold, so the well never pulled.
+   They now sit on the nfet halves (0.78 to 0.84 V).
+
+4.15 Upper replica in the chain's well
+   With its pfets in nw, the upper replica doubled the well current at ss_cold
+   (0.51 against 0.24 uA), cut the well loop's crossover to 7 kHz and raised the
+   substrate bound to 9.6 uA. It sits in a well of its own on vdd, which is the
+   chain's well wherever the header regulates.
+
+4.16 Lower threshold bound to the upper one at ss_cold
+   At ss_cold the lower threshold (4.17 mA) lies within 2 % of the cut at 0.98 of
+   the upper one (4.27 mA), so the upper threshold's own mismatch reaches the well.
+   Over the 30 fixed-seed samples of the ac bench at ss_cold the well voltage has a
+   sigma of 14 mV, against 7.4 mV before the cut, about 2.8 % of replica current
+   against the 1.5 % budget, and the bandwidth spreads from 1.88 to 2.07 GHz
+   (scratch run). The row at 1.5 GHz holds in every sample.
 
 5. Drawn core
 -------------
@@ -317,3 +429,82 @@ found them, unless a run of the sign-off configuration is named.
    so the testbench cannot hand its own parameter file name to the model. The model
    reads kokpeak_rx.params from the folder that vvp runs in unless its instance
    names another file.
+
+6.9 Resistor multiplier unread away from 27 C
+   The model bench reads each coil, its series resistance and each half-section
+   capacitor from ngspice. ngspice reports a resistor's m as 0 until its
+   temperature pass, so reading them without an analysis failed at every corner but
+   tt. They are now read after an operating point.
+
+6.10 Element multipliers
+   ngspice reports an inductor's and a resistor's value without m, but a
+   capacitor's with it. The coil values are divided by m, and a test case carries
+   m = 2.
+
+6.11 Stages characterised on a soft supply
+   With vddc free in the stage deck, the driven stage degenerated itself through
+   the header's impedance at 10 MHz, and the model read 6.5 % low in bandwidth at tt
+   (scratch run on a resistor standing in for the header). vddc is held at AC ground
+   in the stage deck alone. The model has no supply node, so what vddc does below
+   about 100 MHz is left out, which was 2 % of bandwidth on that stand-in.
+
+6.12 Coil slip no longer seen by the model
+   The model now takes its coils from the netlist that the transistors simulate, so
+   a coil entered wrongly reaches both, and the agreement row no longer catches the
+   planted coil slip (1.38 % at tt with the third coil at 8.5 nH for 5.8 nH, in a
+   run of its fault). The
+   same slip now fails the bandwidth ceiling at the fast corners, and the entry
+   against the agreement row stays listed as a miss in signoff/pending.
+
+6.13 Rest that sleeps
+   The model's rest stepped the chain every 20 ps while nothing moved. It now sleeps
+   until the photocurrent moves or the DC-restore loop's next update, which runs
+   100 us of the ranging train 1.48 times faster with output identical to the
+   last digit.
+
+7. Chain supply
+---------------
+
+7.1 Header width
+   The header carries the chain and both replicas, about 7.5 mA at ss_cold, where
+   it is fully on and its drop costs bandwidth. A 6 mm header dropped 4.66 mV and
+   a 7.5 mm one drops 4.3 mV, under the 5 mV budget.
+
+7.2 Overload tail through vddc
+   Regulating at ff, the header acts as a current source, and the chain's current
+   step in overload pulled vddc down by 66 mV, which left the output 5.1 mV off at
+   ff_hot. A 9.8 pF capacitor from vddc to the header's gate makes the header answer
+   within a nanosecond, and the error is 1.9 to 2.2 mV at ff.
+
+7.3 Header near dropout at tt
+   At tt the header drops only about 20 mV and sits in triode, where its gain from
+   gate to vddc is 0.085 against 2.5 at ff_hot. A first loop that crossed over at
+   200 kHz at ff never settled vddc within 60 us at tt. A loop near 1.7 MHz at ff
+   settles the output in about 19 us at tt.
+
+7.4 Error OTA mirror
+   A load mirror of W 4, L 16 um at 0.8 uA put a pole and zero near 0.7 MHz that
+   cost about 12 deg of margin. L = 4 um removed it.
+
+7.5 Error OTA tail
+   A 16 um tail (3.4 uA a side) asked 1.64 V of gate drive from the L = 16 um load,
+   which put the pair in triode and gave 14 mV of offset. The tail stays at 4 um.
+
+7.6 Supply rejection of the header driver
+   A CMOS inverter driving the header's gate amplified vdd ripple onto vddc at
+   1 MHz (+3 dB). A pfet driver referred to vdd with a resistor to vss makes the gate
+   follow vdd, and vddc now lies 8.5 dB below vdd ripple at 1 MHz at ff_hot.
+
+7.7 vddc ripple for the 2 mA pulse
+   During the 2 mA overload pulse the chain's diode loads draw about 10 mA more for
+   about 1.5 ns, 15 pC at tt. The plan's 2 mV budget would need about 7.5 nF on
+   vddc. With 150 pF and no gate capacitor the ripple was 171 mV at ff_hot before
+   compensation and 46 mV with it, 300 pF gave 28 mV with a 6.1 mV overload tail,
+   and gate capacitors of 5, 10 and 20 pF gave 36, 32 and 29 mV at ff_hot. The
+   budget is missed and listed in signoff/pending with the supply bench's figures.
+
+7.8 Header settling at tt
+   Once the header driver conducts, the header amplifier slews through its Miller
+   capacitor. With tt's upper threshold at 6.03 mA the initial error was small and
+   vddc settled only at 35.6 us. The 5 um p-diffusion leg puts tt at 5.93 mA and
+   29.2 us.
