@@ -387,8 +387,10 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
+        # The sweeps' own records and figures do not count as local changes,
+        # because the plot is drawn after the record is written.
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!records", ":!doc/figures"],
+                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise SweepError("git cannot name the commit") from None
     return head + (" with local changes" if status else "")
