@@ -80,7 +80,8 @@ found them, unless a run of the sign-off configuration is named.
    and the L_T sweep shows the ff_cold overshoot passing 15 % at 1.2 times the
    chosen coils (records/sweep_lt.txt). The lumped coils have no self-resonance,
    so a drawn coil will move this hump. The chain supply of Section 7 now holds
-   the fast corners near 4.5 and 8.1 mA, and the hump is gone (Section 1.9).
+   ff_cold and ff_hot at 4.49 and 8.14 mA, and the hump is gone (Section 1.9, CI
+   run of commit 3b65caf).
 
 1.9 Coils aligned again on the chain supply
    With the chain supply holding the fast corners near the current of the slow ones,
@@ -271,8 +272,7 @@ found them, unless a run of the sign-off configuration is named.
    forward bias overshoots by 21 mV (658 mV against 637 mV) near 30 us, and the
    output settles only after the well. The Miller capacitor was kept for the
    70 deg margin. With the chain supply and its thresholds the well settles in
-   28.1 us and the output in 26.2 us at ss_cold (scratch run of the startup
-   bench).
+   28.1 us and the output in 26.2 us at ss_cold (CI run of commit 3b65caf).
 
 4.10 Thresholds that followed the resistor corner
    Both thresholds first came from the one PTAT reference, which scales as 1/R, and
@@ -329,9 +329,12 @@ found them, unless a run of the sign-off configuration is named.
    At ss_cold the lower threshold (4.17 mA) lies within 2 % of the cut at 0.98 of
    the upper one (4.27 mA), so the upper threshold's own mismatch reaches the well.
    Over the 30 fixed-seed samples of the ac bench at ss_cold the well voltage has a
-   sigma of 14 mV, against 7.4 mV before the cut, about 2.8 % of replica current
-   against the 1.5 % budget, and the bandwidth spreads from 1.88 to 2.07 GHz
-   (scratch run). The row at 1.5 GHz holds in every sample.
+   sigma of 13.8 mV, against 7.4 mV before the cut, about 2.8 % of replica current
+   against the 1.5 % budget, and the bandwidth spreads from 1.88 to 2.07 GHz (CI run
+   of commit 3b65caf). The row at 1.5 GHz holds in every sample. The budget is
+   missed and listed in signoff/pending. Moving the lower threshold further under the
+   upper one would cost ss_cold the current that its bandwidth needs, and was not
+   tried.
 
 5. Drawn core
 -------------
@@ -451,10 +454,10 @@ found them, unless a run of the sign-off configuration is named.
 6.12 Coil slip no longer seen by the model
    The model now takes its coils from the netlist that the transistors simulate, so
    a coil entered wrongly reaches both, and the agreement row no longer catches the
-   planted coil slip (1.38 % at tt with the third coil at 8.5 nH for 5.8 nH, in a
-   run of its fault). The
-   same slip now fails the bandwidth ceiling at the fast corners, and the entry
-   against the agreement row stays listed as a miss in signoff/pending.
+   planted coil slip (1.38 % at tt with the third coil at 8.5 nH for 5.8 nH, in the
+   run of its fault in the CI run of commit 3b65caf). The same slip fails the
+   bandwidth ceiling at the fast corners, and the entry against the agreement row
+   stays listed as a miss in signoff/pending.
 
 6.13 Rest that sleeps
    The model's rest stepped the chain every 20 ps while nothing moved. It now sleeps

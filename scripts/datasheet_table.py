@@ -413,7 +413,7 @@ def document(run, config, tables, crossings):
     drawn = drawn_cells(config)
     schematic = [cell for cell in config["library"] if cell not in drawn]
     extracted = f"Every receiver testbench simulates {names_text(drawn)} as extracted from its layout"
-    kept = (f"the cells {names_text(schematic)} of the DC-restore loop and the well bias are simulated from "
+    kept = (f"the cells {names_text(schematic)} are simulated from "
             f"their schematics")
     if drawn and schematic:
         note = f"{extracted}, and the sign-off report names the netlist of each row as schematic because {kept}."
