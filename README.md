@@ -61,7 +61,7 @@ The project's own rows are held in the same run.
 | Model output baseline at 100 uA against the transistors | 0.20 mV | 0.31 mV (ss_cold) | at most 1 mV |
 | Model speed, transistors' CPU time over the model's on the first microsecond of a ranging train | 3349 | at tt only | at least 1000, printed only |
 
-The chain supply holds the chain current at 6.12 mA at tt (vddc 1.78 V), 4.49 mA at ff_cold (1.70 V) and 8.14 mA at ff_hot (1.67 V), and is fully on at ss_cold and ss_hot, where the well sits 639 and 199 mV below vdd (supply and ac benches of the same run). The coils extend the bandwidth 1.71 times at tt and 1.30 times at ss_cold over the coils-shorted chain (records/sweep_lt.txt), where the plan aims for 1.8 and 1.3 times.
+The chain supply holds the chain current at 6.12 mA at tt (vddc 1.78 V), 4.49 mA at ff_cold (1.70 V) and 8.14 mA at ff_hot (1.67 V), and is fully on at ss_cold and ss_hot, where the well sits 639 and 199 mV below vdd (supply and ac benches of the same run). The coils extend the bandwidth 1.71 times at tt and 1.30 times at ss_cold over the coils-shorted chain (records/sweep_lt.txt, run of commit 914b0a3), where the plan aims for 1.8 and 1.3 times.
 
 The crossings of transistor and resistor corners are held by signoff/crossings.toml, and the drawn core alone by signoff/tia_chain.toml (DRC, LVS and the chain's transimpedance). In that run kokpeak_crossings and tia_chain end in SIGNOFF PASS. kokpeak ends in SIGNOFF OPEN, because one of its five planted faults is no longer caught: the model now reads its coils from the netlist that the transistors simulate, so the slip in the third coil's digits reaches both, and the model agreement row reads 1.38 % with it. The same slip fails the bandwidth ceiling at ff_cold and ff_hot, and that entry is caught, as are the DC-restore OTA's inputs swapped, the header error OTA's inputs swapped, a slip in the model bench's reading of the feedback capacitance, and the chain's n-well tied to vdd in the layout. signoff/pending lists the fault that is not caught, the design budgets that are missed (the vddc ripple under the overload pulse, the coils' extension, the replica current's sigma at ss_cold, the bandwidth stretch at ss_cold and the DC-restore crossover), and the second channel, which is not built yet.
 
