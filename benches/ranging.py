@@ -150,9 +150,15 @@ def match(pulses, crossings, window=WINDOW_S):
     return delays, missed, misplaced, spurious
 
 
-def detect(folder):
-    times, volts = read_waveform(os.path.join(folder, WAVEFORM_FILE))
-    pulses = read_pulses(os.path.join(folder, PULSES_FILE))
+def detect(folder, channel=None):
+    """Detection in one run folder. A named channel reads ranging_NAME_out.txt
+    and ranging_NAME_pulses.txt instead of the single receiver's files."""
+    waveform_file, pulses_file = WAVEFORM_FILE, PULSES_FILE
+    if channel is not None:
+        waveform_file = WAVEFORM_FILE.replace("ranging_", f"ranging_{channel}_")
+        pulses_file = PULSES_FILE.replace("ranging_", f"ranging_{channel}_")
+    times, volts = read_waveform(os.path.join(folder, waveform_file))
+    pulses = read_pulses(os.path.join(folder, pulses_file))
     if times[0] >= pulses[0][0] or times[-1] < pulses[-1][0] + WINDOW_S:
         raise InputError(f"the waveform from {times[0]:g} s to {times[-1]:g} s does not cover the returns")
     base = baseline(times, volts, pulses[0][0])
@@ -165,35 +171,51 @@ def detect(folder):
 # ----------------------------------------------------------------------------
 #  Report
 # ----------------------------------------------------------------------------
+def report(base, level, pulses, delays, missed, misplaced, spurious, prefix=""):
+    print(f"{prefix}baseline_v = {base:.6f}")
+    print(f"{prefix}threshold_v = {level:.6f}")
+    for index, ((start, amplitude), delay) in enumerate(zip(pulses, delays), start=1):
+        if delay is None:
+            print(f"{prefix}return {index} of {amplitude * 1e6:g} uA at {start * 1e9:g} ns: not found in its window")
+        else:
+            print(f"{prefix}delay_{index}_ps = {delay * 1e12:.2f}")
+    found = [delay for delay in delays if delay is not None]
+    if found:
+        print(f"{prefix}delay_max_ps = {max(found) * 1e12:.2f}")
+        print(f"{prefix}walk_ps = {(max(found) - min(found)) * 1e12:.2f}")
+    print(f"{prefix}not_found = {missed}")
+    print(f"{prefix}misplaced = {misplaced}")
+    print(f"{prefix}spurious = {spurious}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Find the ranging returns in the receiver output.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the waveform and stimulus files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--channel", action="append", default=[],
+                        help="read ranging_NAME_out.txt and ranging_NAME_pulses.txt; may be repeated")
     options = parser.parse_args(arguments)
     if not options.folder:
         print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    channels = options.channel or [None]
+    if len(set(channels)) != len(channels):
+        print("error: a channel is named twice", file=sys.stderr)
+        return 2
+    results = []
     try:
-        base, level, pulses, delays, missed, misplaced, spurious = detect(options.folder)
+        for channel in channels:
+            results.append((channel, detect(options.folder, channel)))
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    print(f"baseline_v = {base:.6f}")
-    print(f"threshold_v = {level:.6f}")
-    for index, ((start, amplitude), delay) in enumerate(zip(pulses, delays), start=1):
-        if delay is None:
-            print(f"return {index} of {amplitude * 1e6:g} uA at {start * 1e9:g} ns: not found in its window")
-        else:
-            print(f"delay_{index}_ps = {delay * 1e12:.2f}")
-    found = [delay for delay in delays if delay is not None]
-    if found:
-        print(f"delay_max_ps = {max(found) * 1e12:.2f}")
-        print(f"walk_ps = {(max(found) - min(found)) * 1e12:.2f}")
-    print(f"not_found = {missed}")
-    print(f"misplaced = {misplaced}")
-    print(f"spurious = {spurious}")
-    print(f"missed = {missed + misplaced + spurious}")
+    total = 0
+    for channel, (base, level, pulses, delays, missed, misplaced, spurious) in results:
+        report(base, level, pulses, delays, missed, misplaced, spurious,
+               "" if channel is None else f"{channel}_")
+        total += missed + misplaced + spurious
+    print(f"missed = {total}")
     return 0
 
 

@@ -57,9 +57,20 @@ def typical_events(lag_ns=0.3):
     return [(start, response(lag_ns, 2e-3 * height)) for start, height in zip(STARTS, HEIGHTS)]
 
 
-def run_detector(folder):
+def write_channel(folder, channel, events):
+    """One channel of the two-channel bench, in the files named after it."""
+    with tempfile.TemporaryDirectory() as single:
+        write_run(single, waveform(events))
+        for name in (ranging.WAVEFORM_FILE, ranging.PULSES_FILE):
+            with open(os.path.join(single, name)) as handle:
+                text = handle.read()
+            with open(os.path.join(folder, name.replace("ranging_", f"ranging_{channel}_")), "w") as handle:
+                handle.write(text)
+
+
+def run_detector(folder, *options):
     """(exit code, {name: value}) of the detector as signoff runs it."""
-    done = subprocess.run([sys.executable, DETECTOR], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, DETECTOR, *options], cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=folder))
     figures = {}
     for line in done.stdout.splitlines():
@@ -230,6 +241,61 @@ class Detector(unittest.TestCase):
         done = subprocess.run([sys.executable, DETECTOR], cwd=ROOT, capture_output=True, text=True, env=environment)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("missed =", done.stdout)
+
+
+class TwoChannels(unittest.TestCase):
+
+    def figures_of(self, start_events, return_events):
+        with tempfile.TemporaryDirectory() as folder:
+            write_channel(folder, "start", start_events)
+            write_channel(folder, "return", return_events)
+            code, figures = run_detector(folder, "--channel", "start", "--channel", "return")
+        self.assertEqual(code, 0)
+        return figures
+
+    def test_each_channel_is_read_from_its_own_files(self):
+        # The start channel answers after 300 ps, the return channel after 600 ps.
+        figures = self.figures_of(typical_events(0.3), typical_events(0.6))
+        self.assertAlmostEqual(figures["start_delay_1_ps"], 325.0, places=1)
+        self.assertAlmostEqual(figures["return_delay_1_ps"], 625.0, places=1)
+        self.assertEqual(figures["missed"], 0)
+
+    def test_misses_of_both_channels_add_up(self):
+        # One return lost on the start channel and two on the return channel,
+        # in either order.
+        short_one, short_two = typical_events(), typical_events()
+        del short_one[3]
+        del short_two[1]
+        del short_two[5]
+        for first, second, expected in ((short_one, short_two, (1, 2)), (short_two, short_one, (2, 1))):
+            with self.subTest(expected=expected):
+                figures = self.figures_of(first, second)
+                self.assertEqual((figures["start_not_found"], figures["return_not_found"]), expected)
+                self.assertEqual(figures["missed"], 3)
+
+    def test_missing_channel_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_channel(folder, "start", typical_events())
+            code, figures = run_detector(folder, "--channel", "start", "--channel", "return")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("missed", figures)
+
+    def test_garbled_channel_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_channel(folder, "start", typical_events())
+            write_channel(folder, "return", typical_events())
+            with open(os.path.join(folder, "ranging_return_out.txt"), "a") as handle:
+                handle.write(" 3.0e-07  garbled \n")
+            code, figures = run_detector(folder, "--channel", "start", "--channel", "return")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("missed", figures)
+
+    def test_channel_named_twice_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_channel(folder, "start", typical_events())
+            code, figures = run_detector(folder, "--channel", "start", "--channel", "start")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("missed", figures)
 
 
 if __name__ == "__main__":
