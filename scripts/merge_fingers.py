@@ -4,7 +4,7 @@
 # ============================================================================
 """Joins the transistors of an extracted netlist that are the same device in
 parallel (same model, gate, bulk, channel terminals and sizes) into one line
-with m, and keeps every other line as it is."""
+with m and mult, and keeps every other line as it is."""
 import argparse
 import re
 import sys
@@ -57,7 +57,9 @@ def merge(lines):
             model, drain, gate, source, bulk, sizes = item
             name, count = joined[item]
             text = " ".join(f"{k}={v}" for k, v in sizes)
-            out.append(f"{name} {drain} {gate} {source} {bulk} {model} {text} m={count}")
+            # m copies share one mismatch draw, and the kit divides that draw
+            # by sqrt(mult), so mult keeps the spread of independent fingers.
+            out.append(f"{name} {drain} {gate} {source} {bulk} {model} {text} m={count} mult={count}")
         else:
             out.append(item)
     before = sum(count for _, count in joined.values())
