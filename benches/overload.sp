@@ -26,7 +26,9 @@ iover    vss junction  dc 0  pulse(0 2m 5n 100p 100p 900p)
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(out)
+* Stage 1's input (i1 of kokpeak_rx_open) carries the gate of stage 1's
+* nfet and the sink's drain, both 1.8 V devices.
+save v(out) v(xdut.xrx.i1)
 
 * Two runs keep the CPU time down. The first resolves the chain's own
 * recovery with a 5 ps step up to 100 ns, and the second follows the slow
@@ -42,6 +44,7 @@ meas tran fast_low   min v(out) from=9.1n to=100n
 meas tran fast_high  max v(out) from=9.1n to=100n
 let fast_low_mv  = (baseline - fast_low)  * 1e3
 let fast_high_mv = (fast_high - baseline) * 1e3
+meas tran in_peak_v  max v(xdut.xrx.i1) from=5n to=100n
 let swing_v      = baseline - overloaded
 print swing_v
 
