@@ -246,6 +246,28 @@ pin f1 metal1 [expr {$rf1 - 0.655}] [expr {$yrf1 - 4.0}] [expr {$rf1 + 0.655}] [
 set xbegin [expr {$rd1 - 0.705 - 0.3}]
 
 # ----------------------------------------------------------------------------
+#  Limiter across Rf1, under stage 1's input bar
+# ----------------------------------------------------------------------------
+# Two 2 um fingers: the middle stripe and both gate pads are i1, and the
+# outer stripes reach f1 in metal2 under the right dummy.
+set xl  2.0
+set yl  -3.6
+set lx  [expr {$xl - 0.625}]
+set ly  [expr {$yl - 1.44}]
+set yfb -4.2
+device nfet_01v8 lim_n $xl $yl {w 2 l 0.15 nf 2 guard 0}
+rect metal1 [expr {$lx + 0.51}] [expr {$ly + 0.05}] [expr {$lx + 0.74}] [expr {$ly + 0.44}]
+rect metal1 [expr {$lx + 0.51}] [expr {$ly + 2.44}] [expr {$lx + 0.74}] [expr {$ly + 2.83}]
+rect metal1 [expr {$lx + 0.72}] [expr {$ly + 2.6}]  [expr {$lx + 1.01}] [expr {[lindex $mid 0] + 0.2}]
+
+rect metal2 [expr {$rf1 - 0.33}] [expr {$yfb - 0.2}] [expr {$lx + 1.25}] [expr {$yfb + 0.2}]
+foreach stripe {0.145 1.105} {
+    set x [expr {$lx + $stripe}]
+    via1_at [expr {$x - 0.13}] [expr {$yfb - 0.16}] [expr {$x + 0.13}] [expr {$yfb + 0.16}]
+}
+via1_at [expr {$rf1 - 0.3}] [expr {$yfb - 0.13}] [expr {$rf1 + 0.3}] [expr {$yfb + 0.13}]
+
+# ----------------------------------------------------------------------------
 #  Stages 2 to 5: inverter and diode-connected load, interdigitated
 # ----------------------------------------------------------------------------
 set x0 [expr {$xout + $strap + $gap}]
