@@ -235,6 +235,16 @@ class Extension(unittest.TestCase):
         self.assertEqual([row[-1] for row in rows], ["1.33", "2.80"] * len(sweep.CORNERS))
         self.assertIn("## ff_hot", lines)
 
+    def test_each_corner_opens_one_section_with_its_table(self):
+        lines = sweep.sweep_record(self.make_cases(), "abc1234")
+        q_lines = sweep.q_record(self.make_cases()[:2], "abc1234")
+        for record in (lines, q_lines):
+            for corner in sweep.CORNERS:
+                self.assertEqual(record.count(f"## {corner}"), 1)
+                table = record[record.index(f"## {corner}") + 2:]
+                self.assertRegex(table[0], r"^(L_T factor|coil Q)\s+bw_ghz")
+                self.assertRegex(table[1], r"^\S+\s+\d+\.\d{3}\s")
+
     def test_record_with_failed_shorted_chain(self):
         cases = self.make_cases()
         del cases[-1].results["ss_cold"]["bw_ghz"]
