@@ -20,12 +20,14 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import ladder_solve  # noqa: E402
 import model as bench  # noqa: E402
+import pulse_delay  # noqa: E402
 
 CASES   = os.path.join(HERE, "cases", "model")
 COILS   = os.path.join(CASES, "coils")
 MODEL   = os.path.join(ROOT, "model", "kokpeak_rx.sv")
 TB      = os.path.join(ROOT, "model", "kokpeak_rx_tb.sv")
 PARAMS  = os.path.join(CASES, "tt.params")
+DELAYS  = os.path.join(CASES, "delay")
 
 
 def compile_model(workdir, top, extra=(), step_ps=None):
@@ -383,6 +385,133 @@ class OperatingPoint(unittest.TestCase):
         for stage, receiver in ((0.0, 2.0), (2.0, 0.0)):
             with self.assertRaises(bench.BenchError):
                 bench.same_operating_point(1.7, stage, 1.7, receiver)
+
+# ----------------------------------------------------------------------------
+#  Channel delay
+# ----------------------------------------------------------------------------
+# A 20 uA return on 1 uA whose leading edge is half done at 5.05 ns, and
+# outputs made of straight lines sampled at their corners too, so that the
+# half crossing is known exactly.
+RETURN = [(0.0, 1e-6), (5e-9, 1e-6), (5.1e-9, 21e-6), (6e-9, 21e-6), (6.1e-9, 1e-6), (14e-9, 1e-6)]
+
+
+def dip(lag, swing=0.04, overshoot=0.0, times=None, base=0.85):
+    """Output that falls by 'swing' in 100 ps, 'lag' after the stimulus
+    leaves its level, and dips a further 'overshoot' times the swing on the
+    way."""
+    corners = [(0.0, base), (5e-9 + lag, base), (5.1e-9 + lag, base - swing)]
+    if overshoot:
+        corners += [(5.15e-9 + lag, base - (1 + overshoot) * swing), (5.27e-9 + lag, base - swing)]
+    corners += [(6e-9 + lag, base - swing), (6.1e-9 + lag, base), (14e-9, base)]
+    if times is None:
+        times = np.arange(0.0, 14e-9 + 1e-13, 5e-12)
+    times = np.union1d(times, [time for time, _ in corners])
+    return times, np.interp(times, [time for time, _ in corners], [volts for _, volts in corners])
+
+
+class ChannelDelay(unittest.TestCase):
+    def measure(self, times, volts, wave=RETURN, start=2e-9, stop=14e-9):
+        return pulse_delay.pulse_delay(wave, times, volts, start, stop)
+
+    def test_known_delay(self):
+        for lag in (90e-12, 180e-12, 360e-12):
+            delay, baseline, excursion = self.measure(*dip(lag))
+            self.assertAlmostEqual(delay, lag, delta=1e-15)
+            self.assertAlmostEqual(baseline, 0.85, delta=1e-12)
+            self.assertAlmostEqual(excursion, -0.04, delta=1e-12)
+
+    def test_uneven_samples(self):
+        times = np.sort(np.random.default_rng(7).uniform(0.0, 14e-9, 3000))
+        delay, _, _ = self.measure(*dip(180e-12, times=times))
+        self.assertAlmostEqual(delay, 180e-12, delta=1e-15)
+
+    def test_half_of_its_own_peak(self):
+        # 30 % overshoot puts half the peak at 0.65 of the settled swing, 15 ps later
+        delay, _, excursion = self.measure(*dip(180e-12, overshoot=0.3))
+        self.assertAlmostEqual(delay, 195e-12, delta=1e-15)
+        self.assertAlmostEqual(excursion, -0.052, delta=1e-12)
+
+    def test_trailing_edge_is_not_a_return(self):
+        with self.assertRaisesRegex(pulse_delay.DelayError, "no rising pulse"):
+            self.measure(*dip(180e-12), start=5.5e-9)
+
+    def test_falling_stimulus(self):
+        falling = [(time, 2e-6 - current) for time, current in RETURN]
+        with self.assertRaisesRegex(pulse_delay.DelayError, "no rising pulse"):
+            self.measure(*dip(180e-12), wave=falling)
+
+    def test_inverted_output(self):
+        times, volts = dip(180e-12)
+        with self.assertRaisesRegex(pulse_delay.DelayError, "not down"):
+            self.measure(times, 1.7 - volts)
+        # a small dip ahead of a larger rise
+        times, small = dip(100e-12, swing=0.005)
+        _, large = dip(180e-12, times=times)
+        with self.assertRaisesRegex(pulse_delay.DelayError, "inverted"):
+            self.measure(times, small + (0.85 - large))
+
+    def test_no_response(self):
+        times = np.linspace(0.0, 14e-9, 100)
+        with self.assertRaisesRegex(pulse_delay.DelayError, "not down"):
+            self.measure(times, np.full_like(times, 0.85))
+
+    def test_no_baseline(self):
+        times, volts = dip(180e-12)
+        late = times >= 5e-9
+        with self.assertRaisesRegex(pulse_delay.DelayError, "too few output samples"):
+            self.measure(times[late], volts[late])
+
+    def test_window_outside_stimulus(self):
+        with self.assertRaisesRegex(pulse_delay.DelayError, "outside the stimulus"):
+            self.measure(*dip(180e-12), stop=20e-9)
+
+    def test_difference_both_orders(self):
+        self.assertAlmostEqual(pulse_delay.difference({"start": 300e-12, "return": 250e-12}), -50e-12)
+        self.assertAlmostEqual(pulse_delay.difference({"start": 250e-12, "return": 300e-12}), 50e-12)
+
+    def test_worst_error_both_orders(self):
+        model = {"start": 300e-12, "return": 250e-12}
+        self.assertEqual(pulse_delay.worst_error(model, {"start": 301e-12, "return": 255e-12})[0], "return")
+        self.assertEqual(pulse_delay.worst_error(model, {"start": 305e-12, "return": 251e-12})[0], "start")
+        channel, error = pulse_delay.worst_error(model, {"start": 298e-12, "return": 254e-12})
+        self.assertEqual(channel, "return")
+        self.assertAlmostEqual(error, 4e-12, delta=1e-18)
+
+    def test_channels_must_agree(self):
+        with self.assertRaises(pulse_delay.DelayError):
+            pulse_delay.worst_error({"start": 1e-10}, {"start": 1e-10, "return": 1e-10})
+
+
+class DelayFiles(unittest.TestCase):
+    """A two-channel output as the two-channel bench writes it, with the
+    returns at 5 and 15 ns: the start channel 180 ps late, and the return
+    channel 230 ps late with 30 % overshoot, which puts it at 245 ps."""
+    COLUMNS = ["out_start", "out_return"]
+    WAVES   = {"start": RETURN[:-1] + [(26e-9, 1e-6)],
+               "return": [(0.0, 1e-6)] + [(time + 10e-9, current) for time, current in RETURN[1:-1]]
+               + [(26e-9, 1e-6)]}
+    WINDOWS = {"start": (2e-9, 14.5e-9), "return": (12e-9, 24e-9)}
+
+    def test_known_delays(self):
+        times, columns = pulse_delay.read_columns(os.path.join(DELAYS, "good.txt"), self.COLUMNS)
+        delays = {channel: pulse_delay.pulse_delay(self.WAVES[channel], times, columns[f"out_{channel}"],
+                                                   *self.WINDOWS[channel])[0]
+                  for channel in self.WAVES}
+        self.assertAlmostEqual(delays["start"], 180e-12, delta=1e-15)
+        self.assertAlmostEqual(delays["return"], 245e-12, delta=1e-15)
+        self.assertAlmostEqual(pulse_delay.difference(delays), 65e-12, delta=1e-15)
+
+    def test_bad_files(self):
+        for name, message in (("missing.txt", "cannot read"), ("garbled.txt", "not a number"),
+                              ("nan.txt", "not finite"), ("backwards.txt", "time runs backwards"),
+                              ("no_header.txt", "does not name the columns"),
+                              ("short.txt", "fewer than two samples"), ("ragged.txt", "2 columns")):
+            with self.subTest(name), self.assertRaisesRegex(pulse_delay.DelayError, message):
+                pulse_delay.read_columns(os.path.join(DELAYS, name), self.COLUMNS)
+
+    def test_missing_column(self):
+        with self.assertRaisesRegex(pulse_delay.DelayError, "no column out_echo"):
+            pulse_delay.read_columns(os.path.join(DELAYS, "good.txt"), ["out_start", "out_echo"])
 
 
 if __name__ == "__main__":
