@@ -26,6 +26,7 @@ CASES   = os.path.join(HERE, "cases", "model")
 COILS   = os.path.join(CASES, "coils")
 MODEL   = os.path.join(ROOT, "model", "kokpeak_rx.sv")
 TB      = os.path.join(ROOT, "model", "kokpeak_rx_tb.sv")
+TB2     = os.path.join(ROOT, "model", "kokpeak_rx2_tb.sv")
 PARAMS  = os.path.join(CASES, "tt.params")
 DELAYS  = os.path.join(CASES, "delay")
 
@@ -512,6 +513,105 @@ class DelayFiles(unittest.TestCase):
     def test_missing_column(self):
         with self.assertRaisesRegex(pulse_delay.DelayError, "no column out_echo"):
             pulse_delay.read_columns(os.path.join(DELAYS, "good.txt"), ["out_start", "out_echo"])
+
+
+# ----------------------------------------------------------------------------
+#  Two-channel testbench
+# ----------------------------------------------------------------------------
+# The return channel's parameter file has its first coil doubled, so each
+# channel must read its own file.
+class TwoChannels(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.workdir = tempfile.mkdtemp(prefix="kokpeak_model_")
+        params = read_params(PARAMS)
+        for name in ("kokpeak_rx.params", "kokpeak_rx_start.params"):
+            write_params(os.path.join(cls.workdir, name), params)
+        write_params(os.path.join(cls.workdir, "kokpeak_rx_return.params"),
+                     dict(params, section1_lt=2 * params["section1_lt"]))
+        cls.single = compile_model(cls.workdir, "kokpeak_rx_tb", [TB])
+        cls.pair = compile_model(cls.workdir, "kokpeak_rx2_tb", [TB2])
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.workdir)
+
+    def stimulus(self, name, wave):
+        path = os.path.join(self.workdir, name)
+        with open(path, "w") as handle:
+            handle.writelines(f"{time:.9e} {value:.9e}\n" for time, value in wave)
+        return path
+
+    def run_pair(self, start, returns, *plusargs):
+        return run_vvp(self.workdir, self.pair, f"+stimulus_start={self.stimulus('start.txt', start)}",
+                       f"+stimulus_return={self.stimulus('return.txt', returns)}", *plusargs)
+
+    def summary(self, run):
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)", run.stdout, re.M)}
+
+    def test_start_channel_is_the_single_model(self):
+        run = run_vvp(self.workdir, self.single, f"+stimulus={self.stimulus('single.txt', bench.PULSE_WAVE)}",
+                      "+output=single.txt")
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        single = np.loadtxt(os.path.join(self.workdir, "single.txt"))
+        self.summary(self.run_pair(bench.PULSE_WAVE, bench.PULSE_WAVE, "+output=pair.txt"))
+        times, columns = pulse_delay.read_columns(os.path.join(self.workdir, "pair.txt"),
+                                                  ["out_start", "out_return"])
+        count = min(len(single), len(times))
+        self.assertGreater(count, 1000)
+        np.testing.assert_array_equal(times[:count], single[:count, 0])
+        np.testing.assert_array_equal(columns["out_start"][:count], single[:count, 1])
+        self.assertGreater(np.abs(columns["out_return"] - columns["out_start"]).max(), 1e-3)
+
+    def test_crossings_on_the_output(self):
+        waves = {"start": bench.PULSE_WAVE, "return": [(time + 3e-9, current) for time, current in
+                                                       [(0.0, 1e-6)] + bench.PULSE_WAVE[1:]]}
+        summary = self.summary(self.run_pair(waves["start"], waves["return"], "+output=pair.txt",
+                                             "+events_start=start_events.txt",
+                                             "+events_return=return_events.txt"))
+        times, columns = pulse_delay.read_columns(os.path.join(self.workdir, "pair.txt"),
+                                                  ["out_start", "out_return"])
+        for channel in ("start", "return"):
+            volts = columns[f"out_{channel}"]
+            level = summary[f"{channel}_first_v"] - 10e-3
+            falls = np.nonzero((volts[:-1] >= level) & (volts[1:] < level))[0]
+            expected = times[falls] + (level - volts[falls]) / (volts[falls + 1] - volts[falls]) \
+                * (times[falls + 1] - times[falls])
+            with open(os.path.join(self.workdir, f"{channel}_events.txt")) as handle:
+                self.assertEqual(handle.readline().strip(), "crossing_s")
+                events = np.loadtxt(handle, ndmin=1)
+            self.assertEqual(len(events), 2)
+            self.assertEqual(summary[f"{channel}_returns"], 2)
+            np.testing.assert_allclose(events, expected, rtol=0, atol=1e-14)
+        # the later stimulus sets the end of the run
+        self.assertEqual(summary["model_steps"], round(31e-9 / 20e-12))
+
+    def test_missing_parameter_file(self):
+        os.rename(os.path.join(self.workdir, "kokpeak_rx_return.params"),
+                  os.path.join(self.workdir, "return.params"))
+        try:
+            run = self.run_pair(bench.PULSE_WAVE, bench.PULSE_WAVE, "+every=0")
+        finally:
+            os.rename(os.path.join(self.workdir, "return.params"),
+                      os.path.join(self.workdir, "kokpeak_rx_return.params"))
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("cannot open the parameter file kokpeak_rx_return.params", run.stdout + run.stderr)
+
+    def test_missing_stimulus(self):
+        run = run_vvp(self.workdir, self.pair, f"+stimulus_start={self.stimulus('start.txt', bench.PULSE_WAVE)}",
+                      "+every=0")
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("no +stimulus_return=FILE", run.stdout + run.stderr)
+
+    def test_garbled_stimulus(self):
+        path = os.path.join(self.workdir, "garbled.txt")
+        with open(path, "w") as handle:
+            handle.write("0 1e-6\n1e-9 x2e-6\n")
+        run = run_vvp(self.workdir, self.pair, f"+stimulus_start={path}",
+                      f"+stimulus_return={self.stimulus('return.txt', bench.PULSE_WAVE)}", "+every=0")
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("expected a time and a current", run.stdout + run.stderr)
 
 
 if __name__ == "__main__":
