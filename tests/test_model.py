@@ -20,6 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import ladder_solve  # noqa: E402
 import model as bench  # noqa: E402
+import model_channels  # noqa: E402
 import pulse_delay  # noqa: E402
 
 CASES   = os.path.join(HERE, "cases", "model")
@@ -587,6 +588,12 @@ class TwoChannels(unittest.TestCase):
         # the later stimulus sets the end of the run
         self.assertEqual(summary["model_steps"], round(31e-9 / 20e-12))
 
+    def test_pulse_train(self):
+        waves = model_channels.ranging_waves(2e-6)
+        summary = self.summary(self.run_pair(waves["start"], waves["return"], "+every=0"))
+        self.assertEqual(summary["start_returns"], 20)
+        self.assertEqual(summary["return_returns"], 20)
+
     def test_missing_parameter_file(self):
         os.rename(os.path.join(self.workdir, "kokpeak_rx_return.params"),
                   os.path.join(self.workdir, "return.params"))
@@ -612,6 +619,74 @@ class TwoChannels(unittest.TestCase):
                       f"+stimulus_return={self.stimulus('return.txt', bench.PULSE_WAVE)}", "+every=0")
         self.assertNotEqual(run.returncode, 0)
         self.assertIn("expected a time and a current", run.stdout + run.stderr)
+
+
+# ----------------------------------------------------------------------------
+#  Two channels read from the top
+# ----------------------------------------------------------------------------
+# The pair of receivers of known passives lists its return channel first,
+# and that channel's third coil is 5.2 nH. Each channel sits behind 0.4 ohm
+# of package and draws 1.8 V over 999.9 ohm.
+PAIR = os.path.join(COILS, "spice", "kokpeak_rx2.spice")
+
+
+class PairReader(unittest.TestCase):
+    def read(self, top):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            sim = model_channels.PairSimulator(workdir, os.path.join(COILS, "kit.spice"),
+                                               os.path.join(COILS, "cells.spice"), COILS, top)
+            return model_channels.pair_operating_point(sim)
+
+    def edited(self, workdir, old, new):
+        root = os.path.join(workdir, "root")
+        shutil.copytree(COILS, root)
+        path = os.path.join(root, "spice", "kokpeak_rx2.spice")
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+        return path
+
+    def test_known_values(self):
+        points = self.read(PAIR)
+        load = 1 / (1 / 1010 + 1 / 100e3)
+        supply = 1.8 * load / (load + 0.4)
+        answers = {"start": COIL_ANSWERS,
+                   "return": dict(COIL_ANSWERS, section3_lt=5.2e-9, section3_lt_r=5.2)}
+        for channel, prefix in (("start", "xdut.xlaser"), ("return", "xdut.xecho")):
+            point = points[channel]
+            self.assertEqual(point["prefix"], prefix)
+            self.assertEqual(sorted(point["passives"]), sorted(COIL_ANSWERS))
+            for name, value in answers[channel].items():
+                self.assertAlmostEqual(point["passives"][name] / value, 1.0, delta=1e-9, msg=name)
+            self.assertAlmostEqual(point["supply_v"], supply, delta=1e-9)
+            self.assertAlmostEqual(point["vddc_v"], supply * 100 / 101, delta=1e-9)
+            self.assertAlmostEqual(point["well_mv"], supply * 10, delta=1e-6)
+
+    def test_coil_missing_in_one_channel(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            top = self.edited(workdir, "xl4    o4 i5 coil l=2.3n\n", "rl4    o4 i5 1\n")
+            with self.assertRaisesRegex(bench.BenchError, "no single element l xl4.l1 under xdut.xecho"):
+                self.read(top)
+
+    def test_no_channel_at_pd_start(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            top = self.edited(workdir, "xlaser pd_start", "xlaser pd_return")
+            with self.assertRaisesRegex(bench.BenchError, "0 input coils at pd_start"):
+                self.read(top)
+
+    def test_includes_once_without_cells(self):
+        text = model_channels.top_text(PAIR)
+        self.assertEqual(len(re.findall(r"^\.subckt coil ", text, re.M)), 1)
+        self.assertNotIn("bias_reference", text)
+        self.assertIn(".subckt kokpeak_rx_echo ", text)
+
+    def test_missing_include(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            top = self.edited(workdir, ".include coil.spice", ".include coils.spice")
+            with self.assertRaisesRegex(bench.BenchError, "cannot read .*coils.spice"):
+                model_channels.top_text(top)
 
 
 if __name__ == "__main__":
