@@ -20,12 +20,16 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import ladder_solve  # noqa: E402
 import model as bench  # noqa: E402
+import model_channels  # noqa: E402
+import pulse_delay  # noqa: E402
 
 CASES   = os.path.join(HERE, "cases", "model")
 COILS   = os.path.join(CASES, "coils")
 MODEL   = os.path.join(ROOT, "model", "kokpeak_rx.sv")
 TB      = os.path.join(ROOT, "model", "kokpeak_rx_tb.sv")
+TB2     = os.path.join(ROOT, "model", "kokpeak_rx2_tb.sv")
 PARAMS  = os.path.join(CASES, "tt.params")
+DELAYS  = os.path.join(CASES, "delay")
 
 
 def compile_model(workdir, top, extra=(), step_ps=None):
@@ -383,6 +387,306 @@ class OperatingPoint(unittest.TestCase):
         for stage, receiver in ((0.0, 2.0), (2.0, 0.0)):
             with self.assertRaises(bench.BenchError):
                 bench.same_operating_point(1.7, stage, 1.7, receiver)
+
+# ----------------------------------------------------------------------------
+#  Channel delay
+# ----------------------------------------------------------------------------
+# A 20 uA return on 1 uA whose leading edge is half done at 5.05 ns, and
+# outputs made of straight lines sampled at their corners too, so that the
+# half crossing is known exactly.
+RETURN = [(0.0, 1e-6), (5e-9, 1e-6), (5.1e-9, 21e-6), (6e-9, 21e-6), (6.1e-9, 1e-6), (14e-9, 1e-6)]
+
+
+def dip(lag, swing=0.04, overshoot=0.0, times=None, base=0.85):
+    """Output that falls by 'swing' in 100 ps, 'lag' after the stimulus
+    leaves its level, and dips a further 'overshoot' times the swing on the
+    way."""
+    corners = [(0.0, base), (5e-9 + lag, base), (5.1e-9 + lag, base - swing)]
+    if overshoot:
+        corners += [(5.15e-9 + lag, base - (1 + overshoot) * swing), (5.27e-9 + lag, base - swing)]
+    corners += [(6e-9 + lag, base - swing), (6.1e-9 + lag, base), (14e-9, base)]
+    if times is None:
+        times = np.arange(0.0, 14e-9 + 1e-13, 5e-12)
+    times = np.union1d(times, [time for time, _ in corners])
+    return times, np.interp(times, [time for time, _ in corners], [volts for _, volts in corners])
+
+
+class ChannelDelay(unittest.TestCase):
+    def measure(self, times, volts, wave=RETURN, start=2e-9, stop=14e-9):
+        return pulse_delay.pulse_delay(wave, times, volts, start, stop)
+
+    def test_known_delay(self):
+        for lag in (90e-12, 180e-12, 360e-12):
+            delay, baseline, excursion = self.measure(*dip(lag))
+            self.assertAlmostEqual(delay, lag, delta=1e-15)
+            self.assertAlmostEqual(baseline, 0.85, delta=1e-12)
+            self.assertAlmostEqual(excursion, -0.04, delta=1e-12)
+
+    def test_uneven_samples(self):
+        times = np.sort(np.random.default_rng(7).uniform(0.0, 14e-9, 3000))
+        delay, _, _ = self.measure(*dip(180e-12, times=times))
+        self.assertAlmostEqual(delay, 180e-12, delta=1e-15)
+
+    def test_half_of_its_own_peak(self):
+        # 30 % overshoot puts half the peak at 0.65 of the settled swing, 15 ps later
+        delay, _, excursion = self.measure(*dip(180e-12, overshoot=0.3))
+        self.assertAlmostEqual(delay, 195e-12, delta=1e-15)
+        self.assertAlmostEqual(excursion, -0.052, delta=1e-12)
+
+    def test_trailing_edge_is_not_a_return(self):
+        with self.assertRaisesRegex(pulse_delay.DelayError, "no rising pulse"):
+            self.measure(*dip(180e-12), start=5.5e-9)
+
+    def test_falling_stimulus(self):
+        falling = [(time, 2e-6 - current) for time, current in RETURN]
+        with self.assertRaisesRegex(pulse_delay.DelayError, "no rising pulse"):
+            self.measure(*dip(180e-12), wave=falling)
+
+    def test_inverted_output(self):
+        times, volts = dip(180e-12)
+        with self.assertRaisesRegex(pulse_delay.DelayError, "not down"):
+            self.measure(times, 1.7 - volts)
+        # a small dip ahead of a larger rise
+        times, small = dip(100e-12, swing=0.005)
+        _, large = dip(180e-12, times=times)
+        with self.assertRaisesRegex(pulse_delay.DelayError, "inverted"):
+            self.measure(times, small + (0.85 - large))
+
+    def test_no_response(self):
+        times = np.linspace(0.0, 14e-9, 100)
+        with self.assertRaisesRegex(pulse_delay.DelayError, "not down"):
+            self.measure(times, np.full_like(times, 0.85))
+
+    def test_no_baseline(self):
+        times, volts = dip(180e-12)
+        late = times >= 5e-9
+        with self.assertRaisesRegex(pulse_delay.DelayError, "too few output samples"):
+            self.measure(times[late], volts[late])
+
+    def test_window_outside_stimulus(self):
+        with self.assertRaisesRegex(pulse_delay.DelayError, "outside the stimulus"):
+            self.measure(*dip(180e-12), stop=20e-9)
+
+    def test_difference_both_orders(self):
+        self.assertAlmostEqual(pulse_delay.difference({"start": 300e-12, "return": 250e-12}), -50e-12)
+        self.assertAlmostEqual(pulse_delay.difference({"start": 250e-12, "return": 300e-12}), 50e-12)
+
+    def test_worst_error_both_orders(self):
+        model = {"start": 300e-12, "return": 250e-12}
+        self.assertEqual(pulse_delay.worst_error(model, {"start": 301e-12, "return": 255e-12})[0], "return")
+        self.assertEqual(pulse_delay.worst_error(model, {"start": 305e-12, "return": 251e-12})[0], "start")
+        channel, error = pulse_delay.worst_error(model, {"start": 298e-12, "return": 254e-12})
+        self.assertEqual(channel, "return")
+        self.assertAlmostEqual(error, 4e-12, delta=1e-18)
+
+    def test_channels_must_agree(self):
+        with self.assertRaises(pulse_delay.DelayError):
+            pulse_delay.worst_error({"start": 1e-10}, {"start": 1e-10, "return": 1e-10})
+
+
+class DelayFiles(unittest.TestCase):
+    """A two-channel output as the two-channel bench writes it, with the
+    returns at 5 and 15 ns: the start channel 180 ps late, and the return
+    channel 230 ps late with 30 % overshoot, which puts it at 245 ps."""
+    COLUMNS = ["out_start", "out_return"]
+    WAVES   = {"start": RETURN[:-1] + [(26e-9, 1e-6)],
+               "return": [(0.0, 1e-6)] + [(time + 10e-9, current) for time, current in RETURN[1:-1]]
+               + [(26e-9, 1e-6)]}
+    WINDOWS = {"start": (2e-9, 14.5e-9), "return": (12e-9, 24e-9)}
+
+    def test_known_delays(self):
+        times, columns = pulse_delay.read_columns(os.path.join(DELAYS, "good.txt"), self.COLUMNS)
+        delays = {channel: pulse_delay.pulse_delay(self.WAVES[channel], times, columns[f"out_{channel}"],
+                                                   *self.WINDOWS[channel])[0]
+                  for channel in self.WAVES}
+        self.assertAlmostEqual(delays["start"], 180e-12, delta=1e-15)
+        self.assertAlmostEqual(delays["return"], 245e-12, delta=1e-15)
+        self.assertAlmostEqual(pulse_delay.difference(delays), 65e-12, delta=1e-15)
+
+    def test_bad_files(self):
+        for name, message in (("missing.txt", "cannot read"), ("garbled.txt", "not a number"),
+                              ("nan.txt", "not finite"), ("backwards.txt", "time runs backwards"),
+                              ("no_header.txt", "does not name the columns"),
+                              ("short.txt", "fewer than two samples"), ("ragged.txt", "2 columns")):
+            with self.subTest(name), self.assertRaisesRegex(pulse_delay.DelayError, message):
+                pulse_delay.read_columns(os.path.join(DELAYS, name), self.COLUMNS)
+
+    def test_missing_column(self):
+        with self.assertRaisesRegex(pulse_delay.DelayError, "no column out_echo"):
+            pulse_delay.read_columns(os.path.join(DELAYS, "good.txt"), ["out_start", "out_echo"])
+
+
+# ----------------------------------------------------------------------------
+#  Two-channel testbench
+# ----------------------------------------------------------------------------
+# The return channel's parameter file has its first coil doubled, so each
+# channel must read its own file.
+class TwoChannels(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.workdir = tempfile.mkdtemp(prefix="kokpeak_model_")
+        params = read_params(PARAMS)
+        for name in ("kokpeak_rx.params", "kokpeak_rx_start.params"):
+            write_params(os.path.join(cls.workdir, name), params)
+        write_params(os.path.join(cls.workdir, "kokpeak_rx_return.params"),
+                     dict(params, section1_lt=2 * params["section1_lt"]))
+        cls.single = compile_model(cls.workdir, "kokpeak_rx_tb", [TB])
+        cls.pair = compile_model(cls.workdir, "kokpeak_rx2_tb", [TB2])
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.workdir)
+
+    def stimulus(self, name, wave):
+        path = os.path.join(self.workdir, name)
+        with open(path, "w") as handle:
+            handle.writelines(f"{time:.9e} {value:.9e}\n" for time, value in wave)
+        return path
+
+    def run_pair(self, start, returns, *plusargs):
+        return run_vvp(self.workdir, self.pair, f"+stimulus_start={self.stimulus('start.txt', start)}",
+                       f"+stimulus_return={self.stimulus('return.txt', returns)}", *plusargs)
+
+    def summary(self, run):
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)", run.stdout, re.M)}
+
+    def test_start_channel_is_the_single_model(self):
+        run = run_vvp(self.workdir, self.single, f"+stimulus={self.stimulus('single.txt', bench.PULSE_WAVE)}",
+                      "+output=single.txt")
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        single = np.loadtxt(os.path.join(self.workdir, "single.txt"))
+        self.summary(self.run_pair(bench.PULSE_WAVE, bench.PULSE_WAVE, "+output=pair.txt"))
+        times, columns = pulse_delay.read_columns(os.path.join(self.workdir, "pair.txt"),
+                                                  ["out_start", "out_return"])
+        count = min(len(single), len(times))
+        self.assertGreater(count, 1000)
+        np.testing.assert_array_equal(times[:count], single[:count, 0])
+        np.testing.assert_array_equal(columns["out_start"][:count], single[:count, 1])
+        self.assertGreater(np.abs(columns["out_return"] - columns["out_start"]).max(), 1e-3)
+
+    def test_crossings_on_the_output(self):
+        waves = {"start": bench.PULSE_WAVE, "return": [(time + 3e-9, current) for time, current in
+                                                       [(0.0, 1e-6)] + bench.PULSE_WAVE[1:]]}
+        summary = self.summary(self.run_pair(waves["start"], waves["return"], "+output=pair.txt",
+                                             "+events_start=start_events.txt",
+                                             "+events_return=return_events.txt"))
+        times, columns = pulse_delay.read_columns(os.path.join(self.workdir, "pair.txt"),
+                                                  ["out_start", "out_return"])
+        for channel in ("start", "return"):
+            volts = columns[f"out_{channel}"]
+            level = summary[f"{channel}_first_v"] - 10e-3
+            falls = np.nonzero((volts[:-1] >= level) & (volts[1:] < level))[0]
+            expected = times[falls] + (level - volts[falls]) / (volts[falls + 1] - volts[falls]) \
+                * (times[falls + 1] - times[falls])
+            with open(os.path.join(self.workdir, f"{channel}_events.txt")) as handle:
+                self.assertEqual(handle.readline().strip(), "crossing_s")
+                events = np.loadtxt(handle, ndmin=1)
+            self.assertEqual(len(events), 2)
+            self.assertEqual(summary[f"{channel}_returns"], 2)
+            np.testing.assert_allclose(events, expected, rtol=0, atol=1e-14)
+        # the later stimulus sets the end of the run
+        self.assertEqual(summary["model_steps"], round(31e-9 / 20e-12))
+
+    def test_pulse_train(self):
+        waves = model_channels.ranging_waves(2e-6)
+        summary = self.summary(self.run_pair(waves["start"], waves["return"], "+every=0"))
+        self.assertEqual(summary["start_returns"], 20)
+        self.assertEqual(summary["return_returns"], 20)
+
+    def test_missing_parameter_file(self):
+        os.rename(os.path.join(self.workdir, "kokpeak_rx_return.params"),
+                  os.path.join(self.workdir, "return.params"))
+        try:
+            run = self.run_pair(bench.PULSE_WAVE, bench.PULSE_WAVE, "+every=0")
+        finally:
+            os.rename(os.path.join(self.workdir, "return.params"),
+                      os.path.join(self.workdir, "kokpeak_rx_return.params"))
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("cannot open the parameter file kokpeak_rx_return.params", run.stdout + run.stderr)
+
+    def test_missing_stimulus(self):
+        run = run_vvp(self.workdir, self.pair, f"+stimulus_start={self.stimulus('start.txt', bench.PULSE_WAVE)}",
+                      "+every=0")
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("no +stimulus_return=FILE", run.stdout + run.stderr)
+
+    def test_garbled_stimulus(self):
+        path = os.path.join(self.workdir, "garbled.txt")
+        with open(path, "w") as handle:
+            handle.write("0 1e-6\n1e-9 x2e-6\n")
+        run = run_vvp(self.workdir, self.pair, f"+stimulus_start={path}",
+                      f"+stimulus_return={self.stimulus('return.txt', bench.PULSE_WAVE)}", "+every=0")
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("expected a time and a current", run.stdout + run.stderr)
+
+
+# ----------------------------------------------------------------------------
+#  Two channels read from the top
+# ----------------------------------------------------------------------------
+# The pair of receivers of known passives lists its return channel first,
+# and that channel's third coil is 5.2 nH. Each channel sits behind 0.4 ohm
+# of package and draws 1.8 V over 999.9 ohm.
+PAIR = os.path.join(COILS, "spice", "kokpeak_rx2.spice")
+
+
+class PairReader(unittest.TestCase):
+    def read(self, top):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            sim = model_channels.PairSimulator(workdir, os.path.join(COILS, "kit.spice"),
+                                               os.path.join(COILS, "cells.spice"), COILS, top)
+            return model_channels.pair_operating_point(sim)
+
+    def edited(self, workdir, old, new):
+        root = os.path.join(workdir, "root")
+        shutil.copytree(COILS, root)
+        path = os.path.join(root, "spice", "kokpeak_rx2.spice")
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+        return path
+
+    def test_known_values(self):
+        points = self.read(PAIR)
+        load = 1 / (1 / 1010 + 1 / 100e3)
+        supply = 1.8 * load / (load + 0.4)
+        answers = {"start": COIL_ANSWERS,
+                   "return": dict(COIL_ANSWERS, section3_lt=5.2e-9, section3_lt_r=5.2)}
+        for channel, prefix in (("start", "xdut.xlaser"), ("return", "xdut.xecho")):
+            point = points[channel]
+            self.assertEqual(point["prefix"], prefix)
+            self.assertEqual(sorted(point["passives"]), sorted(COIL_ANSWERS))
+            for name, value in answers[channel].items():
+                self.assertAlmostEqual(point["passives"][name] / value, 1.0, delta=1e-9, msg=name)
+            self.assertAlmostEqual(point["supply_v"], supply, delta=1e-9)
+            self.assertAlmostEqual(point["vddc_v"], supply * 100 / 101, delta=1e-9)
+            self.assertAlmostEqual(point["well_mv"], supply * 10, delta=1e-6)
+
+    def test_coil_missing_in_one_channel(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            top = self.edited(workdir, "xl4    o4 i5 coil l=2.3n\n", "rl4    o4 i5 1\n")
+            with self.assertRaisesRegex(bench.BenchError, "no single element l xl4.l1 under xdut.xecho"):
+                self.read(top)
+
+    def test_no_channel_at_pd_start(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            top = self.edited(workdir, "xlaser pd_start", "xlaser pd_return")
+            with self.assertRaisesRegex(bench.BenchError, "0 input coils at pd_start"):
+                self.read(top)
+
+    def test_includes_once_without_cells(self):
+        text = model_channels.top_text(PAIR)
+        self.assertEqual(len(re.findall(r"^\.subckt coil ", text, re.M)), 1)
+        self.assertNotIn("bias_reference", text)
+        self.assertIn(".subckt kokpeak_rx_echo ", text)
+
+    def test_missing_include(self):
+        with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
+            top = self.edited(workdir, ".include coil.spice", ".include coils.spice")
+            with self.assertRaisesRegex(bench.BenchError, "cannot read .*coils.spice"):
+                model_channels.top_text(top)
 
 
 if __name__ == "__main__":
