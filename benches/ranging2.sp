@@ -57,7 +57,7 @@ ireturn8         vss_return  junction_return  dc 0  pulse(0 200u 248n   100p 100
 .control
 set num_threads=1
 save v(out_start) v(out_return) v(vss_start) v(vss_return)
-tran 1p 260n 0 5p
+tran 2p 260n 0 10p
 
 set wr_singlescale
 set wr_vecnames
