@@ -62,32 +62,14 @@ let zt_return = db(v(out_return) - v(vss_return))
 set return_run = $curplot
 alter ipd_return acmag = 0
 
-* Bandwidth of each channel on the package
-alter ipd_start acmag = 1
-ac dec 100 10meg 20g
-let zt_db  = db(v(out_start) - v(vss_start))
-meas ac zt_ref  find zt_db at=100meg
-let zt_rel = zt_db - zt_ref
-meas ac f_start when zt_rel=-3 fall=1 from=100meg
-set bw_start_run = $curplot
-alter ipd_start acmag = 0
-alter ipd_return acmag = 1
-ac dec 100 10meg 20g
-let zt_db  = db(v(out_return) - v(vss_return))
-meas ac zt_ref  find zt_db at=100meg
-let zt_rel = zt_db - zt_ref
-meas ac f_return when zt_rel=-3 fall=1 from=100meg
-set bw_return_run = $curplot
-alter ipd_return acmag = 0
-
 * Delays at the corner's temperature
-tran 1p 14n 0 5p
+tran 1p 12n 0 5p
 let out_s = v(out_start) - v(vss_start)
 let out_r = v(out_return) - v(vss_return)
 meas tran base_s avg out_s from=2n to=5n
 meas tran base_r avg out_r from=2n to=5n
-meas tran peak_s min out_s from=5n to=12n
-meas tran peak_r min out_r from=5n to=12n
+meas tran peak_s min out_s from=5n to=11n
+meas tran peak_r min out_r from=5n to=11n
 let half_s = (base_s + peak_s) / 2
 let half_r = (base_r + peak_r) / 2
 meas tran cross_s when out_s=half_s fall=1 from=5n
@@ -100,13 +82,13 @@ set corner_run = $curplot
 
 * The same at -20 C
 option temp = -20
-tran 1p 14n 0 5p
+tran 1p 12n 0 5p
 let out_s = v(out_start) - v(vss_start)
 let out_r = v(out_return) - v(vss_return)
 meas tran base_s avg out_s from=2n to=5n
 meas tran base_r avg out_r from=2n to=5n
-meas tran peak_s min out_s from=5n to=12n
-meas tran peak_r min out_r from=5n to=12n
+meas tran peak_s min out_s from=5n to=11n
+meas tran peak_r min out_r from=5n to=11n
 let half_s = (base_s + peak_s) / 2
 let half_r = (base_r + peak_r) / 2
 meas tran cross_s when out_s=half_s fall=1 from=5n
@@ -117,13 +99,13 @@ set cold_run = $curplot
 
 * And at 85 C
 option temp = 85
-tran 1p 14n 0 5p
+tran 1p 12n 0 5p
 let out_s = v(out_start) - v(vss_start)
 let out_r = v(out_return) - v(vss_return)
 meas tran base_s avg out_s from=2n to=5n
 meas tran base_r avg out_r from=2n to=5n
-meas tran peak_s min out_s from=5n to=12n
-meas tran peak_r min out_r from=5n to=12n
+meas tran peak_s min out_s from=5n to=11n
+meas tran peak_r min out_r from=5n to=11n
 let half_s = (base_s + peak_s) / 2
 let half_r = (base_r + peak_r) / 2
 meas tran cross_s when out_s=half_s fall=1 from=5n
@@ -136,8 +118,6 @@ set hot_run = $curplot
 setplot $summary
 let zt_start_dbohm       = {$start_run}.zt_start
 let zt_return_dbohm      = {$return_run}.zt_return
-let bw_start_ghz         = {$bw_start_run}.f_start / 1e9
-let bw_return_ghz        = {$bw_return_run}.f_return / 1e9
 let delay_start_ps       = {$corner_run}.delay_s
 let delay_return_ps      = {$corner_run}.delay_r
 let swing_start_mv       = {$corner_run}.swing_s
@@ -154,12 +134,7 @@ let zt_dbohm             = zt_start_dbohm
 if zt_return_dbohm < zt_dbohm
   let zt_dbohm = zt_return_dbohm
 end
-let bw_ghz = bw_start_ghz
-if bw_return_ghz < bw_ghz
-  let bw_ghz = bw_return_ghz
-end
 print zt_start_dbohm zt_return_dbohm zt_offset_db zt_dbohm
-print bw_start_ghz bw_return_ghz bw_ghz
 print swing_start_mv swing_return_mv delay_start_ps delay_return_ps delay_offset_ps
 print cold_offset_ps hot_offset_ps drift_offset_ps
 print zt_difference_db delay_difference_ps drift_ps

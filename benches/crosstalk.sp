@@ -1,6 +1,6 @@
 * Kokpeak two-channel receiver on its package
 * ============================================================================
-*  crosstalk.sp    Crosstalk, supply drops and walk of the two channels
+*  crosstalk.sp    Crosstalk, supply drops, bandwidth and walk on the package
 * ============================================================================
 .include ../spice/kokpeak_rx2.spice
 .include photodiode.spice
@@ -32,8 +32,8 @@ cload_return     out_return  vss_return  250f
 * 60 ns. The walk sources are switched on for the second run alone: returns
 * of 20 uA to 2 mA on the return channel, 30 ns apart, each 50 % point 50 ps
 * after its start.
-ipd_start        vss_start   junction_start   dc 1u
-ipd_return       vss_return  junction_return  dc 1u
+ipd_start        vss_start   junction_start   dc 1u  ac 0
+ipd_return       vss_return  junction_return  dc 1u  ac 0
 ioverload        vss_start   junction_start   dc 0  pulse(0 2m   5n  100p 100p 900p)
 isecond          vss_start   junction_start   dc 0  pulse(0 200u 60n 100p 100p 900p)
 iwalk1           vss_return  junction_return  dc 0  pulse(0 0 5n   100p 100p 900p)
@@ -63,6 +63,26 @@ let drop_return  = (v(vdd_return) - v(xdut.xreturn.xrx.vddc)) * 1e3
 let pads_start   = (v(board_start) - v(vdd_start) + v(vss_start)) * 1e3
 let pads_return  = (v(board_return) - v(vdd_return) + v(vss_return)) * 1e3
 set op_run = $curplot
+
+* Bandwidth of each channel on its pads, where the package's drop lowers
+* the supply that the chain sees
+alter ipd_start acmag = 1
+ac dec 100 10meg 20g
+let zt_db  = db(v(out_start) - v(vss_start))
+meas ac zt_ref  find zt_db at=100meg
+let zt_rel = zt_db - zt_ref
+meas ac f_start when zt_rel=-3 fall=1 from=100meg
+set bw_start_run = $curplot
+alter ipd_start acmag = 0
+alter ipd_return acmag = 1
+ac dec 100 10meg 20g
+let zt_db  = db(v(out_return) - v(vss_return))
+meas ac zt_ref  find zt_db at=100meg
+let zt_rel = zt_db - zt_ref
+meas ac f_return when zt_rel=-3 fall=1 from=100meg
+set bw_return_run = $curplot
+alter ipd_return acmag = 0
+
 
 * Crosstalk and the start channel's own ring. The ring is the start
 * output's largest error from 3 ns after the 2 mA pulse ends until the
@@ -136,6 +156,12 @@ let drop_mv = drop_start_mv
 if drop_return_mv > drop_mv
   let drop_mv = drop_return_mv
 end
+let bw_start_ghz     = {$bw_start_run}.f_start / 1e9
+let bw_return_ghz    = {$bw_return_run}.f_return / 1e9
+let bw_ghz = bw_start_ghz
+if bw_return_ghz < bw_ghz
+  let bw_ghz = bw_return_ghz
+end
 let crosstalk_mv     = {$crosstalk_run}.crosstalk_mv
 let start_ring_mv    = {$crosstalk_run}.ring_mv
 let start_rail_pp_mv = {$crosstalk_run}.rail_pp_mv
@@ -148,6 +174,7 @@ let delay_1ma_ps     = {$walk_run}.walk_delay_6
 let delay_2ma_ps     = {$walk_run}.walk_delay_7
 let walk_ps          = {$walk_run}.walk
 print drop_start_mv drop_return_mv package_start_mv package_return_mv drop_mv
+print bw_start_ghz bw_return_ghz bw_ghz
 print crosstalk_mv start_ring_mv start_rail_pp_mv
 print delay_20ua_ps delay_50ua_ps delay_100ua_ps delay_200ua_ps delay_500ua_ps delay_1ma_ps delay_2ma_ps
 print walk_ps
