@@ -81,9 +81,10 @@ $(EXTRACTED): $(LAYOUT)/tia_chain.gds $(NETLIST)/tia_chain.spice
 $(MERGED): $(EXTRACTED) scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@
 
-# Inter-stage ladder solve on the extracted core with its well bias, and the
-# chain on the supply that chain_supply sets. VDDC puts the chain on an ideal
-# source instead, one corner at a time (make ladder CORNERS=ff_cold VDDC=1.695).
+# Inter-stage ladder solve on the extracted core with its well bias and the
+# references that feed it, and the chain on the supply that chain_supply
+# sets. VDDC puts the chain on an ideal source instead, one corner at a time
+# (make ladder CORNERS=ff_cold VDDC=1.695).
 CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 CHAIN_SUPPLY := $(filter $(NETLIST)/chain_supply.spice,$(NETLISTS))
 LADDER_SUPPLY = $(if $(VDDC),--vddc $(VDDC),$(if $(CHAIN_SUPPLY),--supply $(CHAIN_SUPPLY)))
@@ -91,7 +92,8 @@ LADDER_SUPPLY = $(if $(VDDC),--vddc $(VDDC),$(if $(CHAIN_SUPPLY),--supply $(CHAI
 ladder: netlist $(MERGED)
 	@for corner in $(CORNERS); do \
 	    $(PYTHON) scripts/ladder_solve.py $(MERGED) --corner $$corner \
-	        --well $(NETLIST)/well_bias.spice $(LADDER_SUPPLY) || exit 1; \
+	        --well $(NETLIST)/well_bias.spice --reference $(NETLIST)/bias_reference.spice \
+	        $(LADDER_SUPPLY) || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

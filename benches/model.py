@@ -145,7 +145,9 @@ def characterise_stages(sim):
             "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw vddc vss tia_chain",
             "xfilter_in i1 sense_in vss dcr_filter", "xfilter_fb o1 sense_fb vss dcr_filter",
             "xota sense_in sense_fb hold vdd vss dcr_ota", "xsink i1 hold vdd vss dcr_sink",
-            "xwell nw nw drive vddc vdd vss well_bias", "xsupply vddc drive vdd vss chain_supply",
+            "xreference lower_start upper_start bias_start lower upper bias vdd vss bias_reference",
+            "xstart lower_start upper_start bias_start vss start_load",
+            "xwell nw nw drive vddc lower upper bias vdd vss well_bias", "xsupply vddc drive vdd vss chain_supply",
             f"iambient vss i1 dc {OP_AMBIENT}"]
     body += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, STAGES)]
     body.append("chold_vddc vddc vss 1u")
@@ -282,11 +284,11 @@ def characterise_loop(sim):
             "xpd junction pd vss photodiode",
             "xdut pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 ota hold nw nw drive drive kokpeak_rx_open",
             "cload out vss 250f", "vprobe hold ota dc 0 ac 0", "iprobe vss hold dc 0 ac 0",
-            ".control", "set num_threads=1", "save v(out) v(ota) v(hold) i(vprobe) @r.xdut.xsink.xrdeg.rbody[i]"]
+            ".control", "set num_threads=1", "save v(out) v(ota) v(hold) i(vprobe) @r.xdut.xrx.xsink.xrdeg.rbody[i]"]
     expected = []
     for index, ambient in enumerate(AMBIENTS, start=1):
         body += [f"alter ipd dc = {ambient}", "op",
-                 f"let out_{index} = v(out)", f"let sink_{index} = abs(@r.xdut.xsink.xrdeg.rbody[i])",
+                 f"let out_{index} = v(out)", f"let sink_{index} = abs(@r.xdut.xrx.xsink.xrdeg.rbody[i])",
                  f"print out_{index} sink_{index}",
                  "alter vprobe acmag = 1", "ac dec 40 1 10meg", "let tv = -v(ota) / v(hold)",
                  "set voltage_run = $curplot", "alter vprobe acmag = 0",
@@ -296,7 +298,7 @@ def characterise_loop(sim):
                  f"let gain_{index} = real(t[0])", f"meas ac unity_{index} when t_db=0 fall=1",
                  f"print gain_{index} unity_{index}"]
         expected += [f"out_{index}", f"sink_{index}", f"gain_{index}", f"unity_{index}"]
-    body += ["alter ipd dc = 1m", "op", "let sink_max = abs(@r.xdut.xsink.xrdeg.rbody[i])", "print sink_max",
+    body += ["alter ipd dc = 1m", "op", "let sink_max = abs(@r.xdut.xrx.xsink.xrdeg.rbody[i])", "print sink_max",
              ".endc"]
     expected.append("sink_max")
     values, _ = sim.run("loop", body, expected)

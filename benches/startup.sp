@@ -30,10 +30,11 @@ cload    out      vss  250f
 * 25.632 us at ss_cold. The 10 ns step keeps the run under a minute with both
 * replicas.
 *
-* The well bias's PTAT reference has a zero-current state. reference_up_us is
-* the time its resistor voltage (ptat_source) first reaches 90% of its
-* operating point, and its measure fails, voiding the run, if the reference
-* never starts. substrate_peak_ua is the largest PNP collector current.
+* The PTAT reference of bias_reference has a zero-current state.
+* reference_up_us is the time its resistor voltage (ptat_source) first reaches
+* 90% of its operating point, and its measure fails, voiding the run, if the
+* reference never starts. substrate_peak_ua is the largest PNP collector
+* current.
 *
 * The current that the well bias draws in the ramp is mostly the charge of
 * the nw decoupling, not junction current, so the junction is judged by its
@@ -44,7 +45,7 @@ cload    out      vss  250f
 * forward bias that the ramp alone causes.
 .control
 set num_threads=1
-save v(out) v(vdd) v(nw) v(xdut.vddc) v(xdut.xwell.ptat_source) i(vsubstrate)
+save v(out) v(vdd) v(nw) v(xdut.xrx.vddc) v(xdut.xreference.ptat_source) i(vsubstrate)
 
 setplot new
 set summary = $curplot
@@ -53,7 +54,7 @@ foreach ua 1 100
   alter ipd dc = {$ua}u
   op
   let target    = v(out)
-  let reference = v(xdut.xwell.ptat_source)
+  let reference = v(xdut.xreference.ptat_source)
   set op_run = $curplot
 
   tran 10n 60u 0 10n
@@ -67,12 +68,12 @@ foreach ua 1 100
   let well_deviation = abs(v(nw) - v(nw)[length(v(nw)) - 1])
   meas tran well_away_{$ua}ua when well_deviation=5m cross=last
   let well_settle = well_away_{$ua}ua * 1e6
-  let supply_deviation = abs(v(xdut.vddc) - v(xdut.vddc)[length(v(xdut.vddc)) - 1])
+  let supply_deviation = abs(v(xdut.xrx.vddc) - v(xdut.xrx.vddc)[length(v(xdut.xrx.vddc)) - 1])
   meas tran supply_away_{$ua}ua when supply_deviation=2m cross=last
   let supply_settle = supply_away_{$ua}ua * 1e6
   let final_mv = final_deviation * 1e3
   let reference_level = 0.9 * {$op_run}.reference
-  meas tran reference_up_{$ua}ua when v(xdut.xwell.ptat_source)=reference_level rise=1
+  meas tran reference_up_{$ua}ua when v(xdut.xreference.ptat_source)=reference_level rise=1
   let reference_up = reference_up_{$ua}ua * 1e6
   let substrate = abs(i(vsubstrate)) * 1e6
   meas tran substrate_max_{$ua}ua max substrate

@@ -44,30 +44,30 @@ iprobe   vss           supply_drive  dc 0  ac 0
 * and the smaller is kept.
 .control
 set num_threads=1
-save v(vdd) v(out) v(nw) v(drive) v(supply_drive) v(xdut.vddc) i(vprobe)
-+ @m.xdut.xsupply.xmheader.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xwell.xmreplica_n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xwell.xmupper_n.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(out) v(nw) v(drive) v(supply_drive) v(xdut.xrx.vddc) i(vprobe)
++ @m.xdut.xrx.xsupply.xmheader.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xrx.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xrx.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xrx.xwell.xmreplica_n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xrx.xwell.xmupper_n.msky130_fd_pr__nfet_01v8[id]
 
 setplot new
 set summary = $curplot
 
 * Operating point
 op
-let header   = abs(@m.xdut.xsupply.xmheader.msky130_fd_pr__pfet_01v8[id])
-let replicas = @m.xdut.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xwell.xmreplica_n.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xwell.xmupper_n.msky130_fd_pr__nfet_01v8[id]
-let vddc_v     = v(xdut.vddc)
-let drop_mv    = (v(vdd) - v(xdut.vddc)) * 1e3
+let header   = abs(@m.xdut.xrx.xsupply.xmheader.msky130_fd_pr__pfet_01v8[id])
+let replicas = @m.xdut.xrx.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xrx.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xrx.xwell.xmreplica_n.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xrx.xwell.xmupper_n.msky130_fd_pr__nfet_01v8[id]
+let vddc_v     = v(xdut.xrx.vddc)
+let drop_mv    = (v(vdd) - v(xdut.xrx.vddc)) * 1e3
 let well_mv    = (v(vdd) - v(nw)) * 1e3
 let forward_mv = well_mv - drop_mv
 let chain_ma   = (header - replicas) * 1e3
-let lower_ma   = 5.17e3 * @m.xdut.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
-let upper_ma   = 5.17e3 * @m.xdut.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
+let lower_ma   = 5.17e3 * @m.xdut.xrx.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
+let upper_ma   = 5.17e3 * @m.xdut.xrx.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
 let drive_v    = v(drive)
 set op_run = $curplot
 
@@ -107,20 +107,20 @@ set loop_run = $curplot
 * Supply rejection with the loop closed, in dB below the vdd ripple
 alter vsupply acmag = 1
 ac dec 20 100k 2g
-meas ac out_1m    find vdb(out)        at=1meg
-meas ac out_100m  find vdb(out)        at=100meg
-meas ac out_1g    find vdb(out)        at=1g
-meas ac vddc_1m   find vdb(xdut.vddc)  at=1meg
-meas ac vddc_100m find vdb(xdut.vddc)  at=100meg
-meas ac vddc_1g   find vdb(xdut.vddc)  at=1g
+meas ac out_1m    find vdb(out)            at=1meg
+meas ac out_100m  find vdb(out)            at=100meg
+meas ac out_1g    find vdb(out)            at=1g
+meas ac vddc_1m   find vdb(xdut.xrx.vddc)  at=1meg
+meas ac vddc_100m find vdb(xdut.xrx.vddc)  at=100meg
+meas ac vddc_1g   find vdb(xdut.xrx.vddc)  at=1g
 set rejection_run = $curplot
 alter vsupply acmag = 0
 
 * Ripple of vddc for the 2 mA, 1 ns input pulse
 tran 5p 60n 0 20p
-meas tran vddc_base avg v(xdut.vddc) from=2n to=5n
-meas tran vddc_low  min v(xdut.vddc) from=5n to=60n
-meas tran vddc_high max v(xdut.vddc) from=5n to=60n
+meas tran vddc_base avg v(xdut.xrx.vddc) from=2n to=5n
+meas tran vddc_low  min v(xdut.xrx.vddc) from=5n to=60n
+meas tran vddc_high max v(xdut.xrx.vddc) from=5n to=60n
 let ripple = vddc_base - vddc_low
 if vddc_high - vddc_base > ripple
   let ripple = vddc_high - vddc_base

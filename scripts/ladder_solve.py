@@ -100,13 +100,15 @@ def instance(name, cell, ports, nodes):
     return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
 
 
-def supply_lines(well=None, supply=None, vddc=None):
+def supply_lines(well=None, supply=None, vddc=None, reference=None):
     """The chain's n-well and supply: the well at vdd or from well_bias, and vddc
-    at vdd, from an ideal source, or from chain_supply."""
+    at vdd, from an ideal source, or from chain_supply. A well bias that takes
+    its threshold and bias currents as ports gets them from bias_reference."""
     if supply and vddc is not None:
         raise DeckError("give the chain supply either as a netlist or as a voltage, not both")
     lines = []
     well_ports = subckt_ports(well, "well_bias") if well else []
+    lines += reference_lines(well_ports, reference)
 
     # The well loop closes between pull and nw. A well bias without a pull
     # port closes it between drive and nw.
@@ -114,7 +116,7 @@ def supply_lines(well=None, supply=None, vddc=None):
         lines.append("vwell nw vdd 0")
     elif "pull" in well_ports:
         lines += [f".include {well}", instance("xwell", "well_bias", well_ports,
-                  {"nw": "nw", "pull": "nw", "drive": "drive", "vddc": "vddc", "vdd": "vdd", "vss": "0"})]
+                  {"nw": "nw", "pull": "nw", "drive": "drive", "vddc": "vddc", "vdd": "vdd", "vss": "0"} | REFERENCE_NODES)]
     else:
         lines += [f".include {well}", instance("xwell", "well_bias", well_ports,
                   {"nw": "nw", "drive": "nw", "vdd": "vdd", "vss": "0"})]
@@ -135,12 +137,38 @@ def supply_lines(well=None, supply=None, vddc=None):
     return lines + ["vsense vddc chain_vdd 0"]
 
 
-def deck(header, netlist, kind, well=None, supply=None, vddc=None):
+# The chain's well bias takes the return channel's outputs of bias_reference.
+# The start channel's outputs end on ground, which leaves the return outputs,
+# copies of their own, as they are.
+REFERENCE_PORTS = ("lower", "upper", "bias")
+REFERENCE_NODES = {port: f"ref_{port}" for port in REFERENCE_PORTS}
+
+
+def reference_lines(well_ports, reference=None):
+    """bias_reference for a well bias that takes its currents as ports."""
+    takes = [port for port in REFERENCE_PORTS if port in well_ports]
+    if not takes:
+        if reference:
+            raise DeckError("bias_reference is given, but the well bias takes no reference currents")
+        return []
+    if len(takes) != len(REFERENCE_PORTS):
+        raise DeckError(f"the well bias takes only {', '.join(takes)} of the reference currents")
+    if not reference:
+        raise DeckError("the well bias takes its reference currents from bias_reference: give its netlist")
+    nodes = {"vdd": "vdd", "vss": "0"}
+    for port in REFERENCE_PORTS:
+        nodes[f"{port}_return"] = REFERENCE_NODES[port]
+        nodes[f"{port}_start"] = "0"
+    return [f".include {reference}",
+            instance("xreference", "bias_reference", subckt_ports(reference, "bias_reference"), nodes)]
+
+
+def deck(header, netlist, kind, well=None, supply=None, vddc=None, reference=None):
     lines = ["* ladder_solve stage admittances", header, f".include {netlist}",
              "vdd vdd 0 {vdd}",
              "xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 nw chain_vdd 0 tia_chain",
              "cpd i1 0 250f", "cload o5 0 250f"]
-    lines += supply_lines(well, supply, vddc)
+    lines += supply_lines(well, supply, vddc, reference)
     lines += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, SECTIONS + 1)]
     if kind == "A":
         lines += [f"cgnd{k} i{k} d{k} 1u\nvdrive{k} d{k} 0 dc 0 ac 0" for k in range(1, SECTIONS + 1)]
@@ -239,6 +267,7 @@ def main():
     parser.add_argument("--custom", help="process,vdd,temp,rescap for a corner outside the limits file")
     parser.add_argument("--limits", default="signoff/kokpeak.limits.toml")
     parser.add_argument("--well", help="well_bias netlist that sets the chain's n-well")
+    parser.add_argument("--reference", help="bias_reference netlist that feeds the well bias")
     supply_group = parser.add_mutually_exclusive_group()
     supply_group.add_argument("--supply", help="chain_supply netlist that sets the chain's supply vddc")
     supply_group.add_argument("--vddc", type=float, help="the chain's supply in volts, from an ideal source")
@@ -252,6 +281,9 @@ def main():
     well = os.path.abspath(args.well) if args.well else None
     if well and not os.path.isfile(well):
         sys.exit(f"ladder_solve: no netlist {well}")
+    reference = os.path.abspath(args.reference) if args.reference else None
+    if reference and not os.path.isfile(reference):
+        sys.exit(f"ladder_solve: no netlist {reference}")
     supply = os.path.abspath(args.supply) if args.supply else None
     if supply and not os.path.isfile(supply):
         sys.exit(f"ladder_solve: no netlist {supply}")
@@ -259,7 +291,7 @@ def main():
         sys.exit(f"ladder_solve: vddc of {args.vddc} V lies outside 0 to {corner['vdd']} V")
 
     try:
-        decks = {kind: deck(header, netlist, kind, well, supply, args.vddc) for kind in ("A", "B")}
+        decks = {kind: deck(header, netlist, kind, well, supply, args.vddc, reference) for kind in ("A", "B")}
     except DeckError as error:
         sys.exit(f"ladder_solve: {error}")
     with tempfile.TemporaryDirectory() as workdir:
@@ -281,6 +313,8 @@ def main():
           f"res/cap {corner.get('res', 'typical')})")
     print(f"netlist = {netlist}")
     print(f"well = {well or 'tied to vdd'}")
+    if reference:
+        print(f"reference = {reference}")
     print(f"vddc = {source}")
     print(f"chain supply = {out_side['supply'].real:.4f} V, {out_side['supply'].imag * 1e3:.3f} mA")
     print(f"R_f1 and C1 at the output of stage k, R_f2 and C2 at the input of stage k+1, "

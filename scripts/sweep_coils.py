@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
-TOP     = "spice/kokpeak_rx.spice"
+TOP     = "spice/kokpeak_channel.spice"
 COIL    = "spice/coil.spice"
 CONFIG  = "signoff/kokpeak.toml"
 LIMITS  = "signoff/kokpeak.limits.toml"

@@ -1,57 +1,59 @@
 * ============================================================================
-*  kokpeak_rx.spice    Kokpeak receiver top level
+*  kokpeak_rx.spice    Kokpeak receiver, one channel and its references
 * ============================================================================
-.include ../build/netlist/tia_chain.spice
-.include ../build/netlist/dcr_filter.spice
-.include ../build/netlist/dcr_ota.spice
-.include ../build/netlist/dcr_sink.spice
-.include ../build/netlist/well_bias.spice
-.include ../build/netlist/chain_supply.spice
-.include coil.spice
-.include mderived_in.spice
-.include mderived_out.spice
+.include ../build/netlist/bias_reference.spice
+.include kokpeak_channel.spice
+
+* ----------------------------------------------------------------------------
+*  Load of the start channel's reference outputs
+* ----------------------------------------------------------------------------
+* The receiver is the return channel of the two-channel top, which carries
+* bias_reference on its supply. The start channel's three outputs end in
+* copies of the diodes that take them in well_bias, so the references carry
+* the current and the output voltages that they have there, and in the gate
+* area of the mirrors behind those diodes (drain on vss), so the outputs
+* also see the start channel's load while the references start.
+.subckt start_load lower upper bias vss
+xmlower lower lower vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmlower_gates vss lower vss vss sky130_fd_pr__nfet_01v8 L=8 W=432 nf=108
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmupper upper upper vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmupper_gates vss upper vss vss sky130_fd_pr__nfet_01v8 L=8 W=468 nf=117
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmbias bias bias vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmbias_gates vss bias vss vss sky130_fd_pr__nfet_01v8 L=8 W=22.5 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends start_load
 
 * ----------------------------------------------------------------------------
 *  Receiver with every local loop open
 * ----------------------------------------------------------------------------
-* The stage loops close through f1 to f5, the DC-restore loop through ota
-* and hold, the well bias through pull and nw, and the header through drive
-* and supply_drive, so one netlist serves the stability benches and the
-* receiver.
 .subckt kokpeak_rx_open pd out vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 ota hold pull nw drive supply_drive
-xin    pd i1 vss mderived_in
-xchain i1 i2 i3 i4 i5 o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 nw vddc vss tia_chain
-* Coils chosen on the pulse response at every corner, with the chain held
-* to its upper current threshold by the chain supply. The ladder solve puts
-* the flat L_T of section 1 at 19, 29 and 66 nH at ff_cold, tt and ss_cold,
-* and of sections 2 and 3 at 3.1, 3.5 and 6.3 nH. Larger coils would still
-* help tt and ss_cold, so the set sits on ff_cold's 10 % overshoot budget.
-*   xl1  ff_cold's flat value, twice the drawn core's 10 nH
-*   xl2  twice the drawn core's 2.9 nH, the most bandwidth at tt for each
-*        point of overshoot at ff_cold
-*   xl3  as xl2
-*   xl4  0.77 of tt's flat value, because 4.4 nH raises ff_cold's overshoot
-*        from 10.0 to 13.4 % and its peaking past 1 dB
-xl1    o1 i2 coil l=20n
-xl2    o2 i3 coil l=5.8n
-xl3    o3 i4 coil l=5.8n
-xl4    o4 i5 coil l=3n
-xout   o5 out vss mderived_out
-
-* DC-restore loop
-xfilter_in  i1 sense_in vss dcr_filter
-xfilter_fb  f1 sense_fb vss dcr_filter
-xota        sense_in sense_fb ota vdd vss dcr_ota
-xsink       i1 hold vdd vss dcr_sink
-
-* Well bias and chain supply
-xwell       nw pull drive vddc vdd vss well_bias
-xsupply     vddc supply_drive vdd vss chain_supply
+xrx        pd out lower upper bias vdd vss o1 o2 o3 o4 o5 f1 f2 f3 f4 f5 ota hold pull nw drive supply_drive kokpeak_channel_open
+xreference lower_start upper_start bias_start lower upper bias vdd vss bias_reference
+xstart     lower_start upper_start bias_start vss start_load
 .ends kokpeak_rx_open
 
 * ----------------------------------------------------------------------------
 *  Receiver
 * ----------------------------------------------------------------------------
 .subckt kokpeak_rx pd out vdd vss
-xrx pd out vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold nw nw drive drive kokpeak_rx_open
+xrx        pd out lower upper bias vdd vss o1 o2 o3 o4 o5 o1 o2 o3 o4 o5 hold hold nw nw drive drive kokpeak_channel_open
+xreference lower_start upper_start bias_start lower upper bias vdd vss bias_reference
+xstart     lower_start upper_start bias_start vss start_load
 .ends kokpeak_rx

@@ -105,6 +105,15 @@ SUPPLY = """.subckt chain_supply vddc drive vdd vss
 m1 vddc drive vdd vdd pfet
 .ends
 """
+WELL_CHANNEL = """.subckt well_bias nw pull drive vddc lower upper bias vdd vss
+m1 pull nw vss vss nfet
+.ends
+"""
+REFERENCE = """.subckt bias_reference lower_start upper_start bias_start lower_return
++ upper_return bias_return vdd vss
+m1 lower_return vss vdd vdd pfet
+.ends
+"""
 
 
 class SupplyLines(unittest.TestCase):
@@ -160,6 +169,37 @@ class SupplyLines(unittest.TestCase):
         with self.assertRaises(ladder.DeckError):
             ladder.supply_lines(None, supply)
 
+    def test_channel_well_takes_the_reference(self):
+        well = self.netlist("well.spice", WELL_CHANNEL)
+        reference = self.netlist("reference.spice", REFERENCE)
+        supply = self.netlist("supply.spice", SUPPLY)
+        lines = ladder.supply_lines(well, supply, reference=reference)
+        self.assertIn("xreference 0 0 0 ref_lower ref_upper ref_bias vdd 0 bias_reference", lines)
+        self.assertIn("xwell nw nw drive vddc ref_lower ref_upper ref_bias vdd 0 well_bias", lines)
+        self.assertIn("xsupply vddc drive vdd 0 chain_supply", lines)
+        self.assertLess(lines.index(f".include {reference}"), lines.index(f".include {well}"))
+
+    def test_channel_well_needs_the_reference(self):
+        well = self.netlist("well.spice", WELL_CHANNEL)
+        with self.assertRaisesRegex(ladder.DeckError, "bias_reference"):
+            ladder.supply_lines(well, vddc=1.7)
+
+    def test_reference_without_its_ports_fails(self):
+        reference = self.netlist("reference.spice", REFERENCE)
+        with self.assertRaisesRegex(ladder.DeckError, "takes no reference currents"):
+            ladder.supply_lines(self.netlist("well.spice", WELL_SPLIT), vddc=1.7, reference=reference)
+        partial = self.netlist("partial.spice", WELL_CHANNEL.replace(" bias vdd", " vdd"))
+        with self.assertRaisesRegex(ladder.DeckError, "only lower, upper"):
+            ladder.supply_lines(partial, vddc=1.7, reference=reference)
+
+    def test_garbled_reference_fails(self):
+        well = self.netlist("well.spice", WELL_CHANNEL)
+        with self.assertRaises(ladder.DeckError):
+            ladder.supply_lines(well, vddc=1.7, reference=self.netlist("reference.spice", SUPPLY))
+        renamed = self.netlist("renamed.spice", REFERENCE.replace("bias_return", "bias_out"))
+        with self.assertRaisesRegex(ladder.DeckError, "bias_out"):
+            ladder.supply_lines(well, vddc=1.7, reference=renamed)
+
     def test_netlist_and_voltage_together_fail(self):
         well = self.netlist("well.spice", WELL_SPLIT)
         supply = self.netlist("supply.spice", SUPPLY)
@@ -202,6 +242,11 @@ class SupplyOptions(unittest.TestCase):
     def test_missing_supply_netlist_fails(self):
         result = self.run_script("--supply", "build/netlist/absent.spice")
         self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_reference_netlist_fails(self):
+        result = self.run_script("--reference", "build/netlist/absent.spice")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("L_T_nH", result.stdout)
 
 
 if __name__ == "__main__":

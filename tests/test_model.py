@@ -357,7 +357,7 @@ class CoilReader(unittest.TestCase):
 
     def test_missing_coil(self):
         with tempfile.TemporaryDirectory(prefix="kokpeak_model_") as workdir:
-            root = self.edited_root(workdir, "kokpeak_rx.spice", "xl4    o4 i5 coil l=2.3n\n",
+            root = self.edited_root(workdir, "kokpeak_channel.spice", "xl4    o4 i5 coil l=2.3n\n",
                                     "rl4    o4 i5 1\n")
             with self.assertRaisesRegex(bench.BenchError, "deck coils failed"):
                 self.read(root)
