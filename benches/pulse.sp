@@ -29,9 +29,25 @@ isettle  vss junction  dc 0  pulse(0 20u 20n 100p 100p 5.9n)
 * ----------------------------------------------------------------------------
 *  Measurements
 * ----------------------------------------------------------------------------
+* chain_ma is the chain's current at the operating point, the header's
+* current less what the two replicas draw from vddc, as in the supply bench.
+* Where the header regulates it follows the upper threshold, so its spread
+* over the mismatch run is the threshold's.
 .control
 set num_threads=1
-save v(out)
+save v(out) @m.xdut.xrx.xsupply.xmheader.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xrx.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xrx.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xrx.xwell.xmreplica_n.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xrx.xwell.xmupper_n.msky130_fd_pr__nfet_01v8[id]
+op
+let replicas = @m.xdut.xrx.xwell.xmref.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xrx.xwell.xmref_up.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xrx.xwell.xmreplica_n.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xrx.xwell.xmupper_n.msky130_fd_pr__nfet_01v8[id]
+let chain_ma = (abs(@m.xdut.xrx.xsupply.xmheader.msky130_fd_pr__pfet_01v8[id]) - replicas) * 1e3
+print chain_ma
+
 tran 1p 28n 0 5p
 set wr_singlescale
 set wr_vecnames
