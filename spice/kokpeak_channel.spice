@@ -7,6 +7,7 @@
 .include ../build/netlist/dcr_sink.spice
 .include ../build/netlist/well_bias.spice
 .include ../build/netlist/chain_supply.spice
+.include ../build/netlist/supply_decap.spice
 .include coil.spice
 .include mderived_in.spice
 .include mderived_out.spice
@@ -48,6 +49,9 @@ xsink       i1 hold vdd vss dcr_sink
 * Well bias and chain supply
 xwell       nw pull drive vddc lower upper bias vdd vss well_bias
 xsupply     vddc supply_drive vdd vss chain_supply
+
+* Damped decoupling of the channel's own pads
+xdecap      vdd vss supply_decap
 .ends kokpeak_channel_open
 
 * ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 *  kokpeak_rx2.spice    Kokpeak two-channel receiver top level
 * ============================================================================
 .include kokpeak_channel.spice
+.include ../build/netlist/bias_reference.spice
 
 * ----------------------------------------------------------------------------
 *  Start and return channels with one shared reference

@@ -626,7 +626,7 @@ class TwoChannels(unittest.TestCase):
 # ----------------------------------------------------------------------------
 # The pair of receivers of known passives lists its return channel first,
 # and that channel's third coil is 5.2 nH. Each channel sits behind 0.4 ohm
-# of package and draws 1.8 V over 999.9 ohm.
+# of package and draws 1.8 V over 999.9 ohm, the start channel a little more through its reference stand-in.
 PAIR = os.path.join(COILS, "spice", "kokpeak_rx2.spice")
 
 
@@ -650,11 +650,13 @@ class PairReader(unittest.TestCase):
 
     def test_known_values(self):
         points = self.read(PAIR)
-        load = 1 / (1 / 1010 + 1 / 100e3)
-        supply = 1.8 * load / (load + 0.4)
+        # The start channel's receiver also carries 11 Mohm through its
+        # reference stand-in.
+        loads = {"start": 1 / (1 / 1010 + 1 / 100e3 + 1 / 11e6), "return": 1 / (1 / 1010 + 1 / 100e3)}
         answers = {"start": COIL_ANSWERS,
                    "return": dict(COIL_ANSWERS, section3_lt=5.2e-9, section3_lt_r=5.2)}
         for channel, prefix in (("start", "xdut.xlaser"), ("return", "xdut.xecho")):
+            supply = 1.8 * loads[channel] / (loads[channel] + 0.4)
             point = points[channel]
             self.assertEqual(point["prefix"], prefix)
             self.assertEqual(sorted(point["passives"]), sorted(COIL_ANSWERS))
