@@ -626,7 +626,8 @@ class TwoChannels(unittest.TestCase):
 # ----------------------------------------------------------------------------
 # The pair of receivers of known passives lists its return channel first,
 # and that channel's third coil is 5.2 nH. Each channel sits behind 0.4 ohm
-# of package and draws 1.8 V over 999.9 ohm, the start channel a little more through its reference stand-in.
+# of package and draws 1.8 V over 999.9 ohm, and the start channel's
+# reference stand-in 11 Mohm more.
 PAIR = os.path.join(COILS, "spice", "kokpeak_rx2.spice")
 
 
