@@ -146,7 +146,7 @@ def characterise_stages(sim):
             "xfilter_in i1 sense_in vss dcr_filter", "xfilter_fb o1 sense_fb vss dcr_filter",
             "xota sense_in sense_fb hold vdd vss dcr_ota", "xsink i1 hold vdd vss dcr_sink",
             "xreference lower_start upper_start bias_start lower upper bias vdd vss bias_reference",
-            "xstart lower_start upper_start bias_start vss start_load",
+            "xstart lower_start upper_start bias_start vss reference_load",
             "xwell nw nw drive vddc lower upper bias vdd vss well_bias", "xsupply vddc drive vdd vss chain_supply",
             f"iambient vss i1 dc {OP_AMBIENT}"]
     body += [f"lchoke{k} o{k} i{k + 1} 1" for k in range(1, STAGES)]
