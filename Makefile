@@ -156,13 +156,14 @@ sweep-q: netlist extract
 # given by hand, for example DATASHEET_RUN="CI of commit abc1234".
 DATASHEET     := build/datasheet
 SIGNOFF_RUNS  := build/signoff/kokpeak build/signoff/kokpeak_crossings
+PAIR_RUN      := build/signoff/kokpeak_rx2
 
 .PHONY: datasheet
 datasheet: netlist extract $(VENV)
 	@test -n "$(DATASHEET_RUN)" || \
 	    { echo "name the sign-off run in build/signoff, as in make datasheet DATASHEET_RUN=\"CI of commit abc1234\""; exit 1; }
-	@for run in $(SIGNOFF_RUNS); do test -f $$run/spec/values.csv || \
-	    { echo "no $$run/spec/values.csv: run signoff run on signoff/kokpeak.toml and signoff/crossings.toml first"; exit 1; }; \
+	@for run in $(SIGNOFF_RUNS) $(PAIR_RUN); do test -f $$run/spec/values.csv || \
+	    { echo "no $$run/spec/values.csv: run signoff run on signoff/kokpeak.toml, crossings.toml and kokpeak_rx2.toml first"; exit 1; }; \
 	done
 	signoff sim signoff/kokpeak.toml ac       --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET)/ac
 	signoff sim signoff/kokpeak.toml pulse    --corner tt,ss_cold,ff_cold               --samples 0 -j $(JOBS) --out $(DATASHEET)/pulse
@@ -171,3 +172,6 @@ datasheet: netlist extract $(VENV)
 	$(VENV) scripts/datasheet_plots.py --ac $(DATASHEET)/ac --pulse $(DATASHEET)/pulse \
 	    --noise $(DATASHEET)/noise --overload $(DATASHEET)/overload --out doc/figures
 	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUNS) --run "$(DATASHEET_RUN)"
+	$(PYTHON) scripts/datasheet_table.py $(PAIR_RUN) --run "$(DATASHEET_RUN)" \
+	    --config signoff/kokpeak_rx2.toml --out doc/datasheet_channels.rst
+	$(PYTHON) scripts/datasheet_figures.py build/signoff/kokpeak $(PAIR_RUN) --run "$(DATASHEET_RUN)"

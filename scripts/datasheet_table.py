@@ -44,6 +44,8 @@ PARAMETERS = {
     "substrate_current":          "Substrate current at the operating point",
     "substrate_startup":          "Substrate current during a 1 us supply ramp",
     "bandwidth_mismatch_ss_cold": "Bandwidth over the mismatch run",
+    "input_peak":                 "Stage 1 input peak during a 2 mA 1 ns pulse",
+    "node_excursion":             "Largest node excursion beyond the rails in the supply ramp",
 }
 
 
@@ -95,7 +97,7 @@ def load_config(path):
     for spec in config["specs"]:
         if not spec.get("name") or not spec.get("figure"):
             raise InputError(f"{spec['source']}: a [[spec]] row lacks its name or figure")
-        if "min" not in spec and "max" not in spec:
+        if "min" not in spec and "max" not in spec and not spec.get("stretch"):
             raise InputError(f"{spec['source']}: row {spec['name']} has neither min nor max")
         if names.count(spec["name"]) > 1:
             raise InputError(f"{path}: row {spec['name']} is given twice")
@@ -261,8 +263,10 @@ def limit_text(spec):
         text = f"{spec['min']:g} to {spec['max']:g}"
     elif "min" in spec:
         text = f"min {spec['min']:g}"
-    else:
+    elif "max" in spec:
         text = f"max {spec['max']:g}"
+    else:
+        return "none"
     return f"{text} {unit}".strip()
 
 
@@ -398,7 +402,7 @@ def document(run, config, tables, crossings):
 
     sentences = {
         "specification": "The rows of the specification are held in the table below.",
-        "design": "The design's own rows, from the design review and the well bias, are held in the same run.",
+        "design": "The design's own rows, beyond the specification, are held in the same run.",
         "stretch": "The stretch rows, the specification's and the design's own, are printed only and gate nothing.",
     }
     titles = {

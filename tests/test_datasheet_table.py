@@ -61,6 +61,25 @@ class Picking(unittest.TestCase):
         self.assertEqual(table["gain"][7], "extracted core")
         self.assertEqual(table["error"][7], "model")
 
+    def test_bounds(self):
+        limit_text = datasheet_table.limit_text
+        self.assertEqual(limit_text({"min": 10, "unit": "dB"}), "min 10 dB")
+        self.assertEqual(limit_text({"max": 5, "unit": "ns"}), "max 5 ns")
+        self.assertEqual(limit_text({"stretch": True, "unit": "ps"}), "none")
+
+    def test_row_without_bound_must_be_stretch(self):
+        corner = '[[corner]]\nname = "tt"\nprocess = "tt"\n'
+        for stretch, fails in (("", True), ("stretch = true\n", False)):
+            with tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "config.toml")
+                with open(path, "w") as f:
+                    f.write(corner + f'[[spec]]\nname = "walk"\nfigure = "pair.walk_ps"\n{stretch}')
+                if fails:
+                    with self.assertRaisesRegex(datasheet_table.InputError, "neither min nor max"):
+                        datasheet_table.load_config(path)
+                else:
+                    self.assertEqual(datasheet_table.load_config(path)["specs"][0]["name"], "walk")
+
     def test_numbers(self):
         number = datasheet_table.number
         self.assertEqual([number(v) for v in (0, 9.996, 0.0082074, -3.14159, 66.19891)],
