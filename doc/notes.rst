@@ -108,6 +108,18 @@ found them, unless a run of the sign-off configuration is named.
    higher threshold at 27 C lifts ff_cold and ff_hot with it.
 
 
+1.11 Limiter across Rf1
+   A 2 mA return drove stage 1's input to 2.29 V at ss_hot with vdd at 1.71 V
+   (Kokpeak design review, finding 40). A diode-connected nfet from in to fb now
+   takes what Rf1 cannot. At 2 um the input still rose to 1.75 V at ss_hot, and 8 or
+   16 um cut it to 1.27 and 1.15 V for about twice the bandwidth cost at tt, so 4 um
+   was kept: the input peaks at 1.21 to 1.48 V over the corners, the recovery falls
+   from 3.83 to 3.07 mV at ff_cold, the noise rises by 0.04 pA/rtHz and tt loses
+   2.6 % of bandwidth (scratch runs of the overload, noise and ac benches at every
+   corner on commit 97116ed). vddc still moves 47 mV at ff_cold under the pulse,
+   because the limiter's threshold lies near stage 1's trip point and o1 still falls
+   to 30 to 60 mV.
+
 2. DC-restore loop
 ------------------
 
@@ -216,6 +228,28 @@ found them, unless a run of the sign-off configuration is named.
    judged where the header regulates and its margin where it is fully on, and the
    same happens at tt in a single run. ``signoff run`` judges each row at its own
    corners only.
+
+3.11 Start-up judged against its own sample
+   The startup bench judged the well and vddc against their values at the end of its
+   60 us run, which at ss_cold was not yet settled, so a well that wound up and came
+   back late passed unseen (Kokpeak design review, finding 35). The bench now takes
+   the operating point of a run long enough to reach it and judges the output, nw
+   and vddc against that.
+
+3.12 Photocurrent on an unpowered receiver
+   With the photocurrent on from time zero, pd rose 0.5 to 0.7 V above the 0 V
+   supply through the junctions, which the node excursion row read as a fault of the
+   receiver. The startup bench now raises the photocurrent in the microsecond after
+   the ramp.
+
+3.13 Power read inside the power-good wait
+   The references reach the channel about 4 us after the ramp, so the power bench's
+   3 to 5 us window fell inside the power-good wait and read 15.4 mW. It now
+   averages from 30 to 40 us, after the loops settle.
+
+3.14 Two-channel ranging at a 5 ps step
+   The two-channel ranging train took 4 min 45 s at tt with a 5 ps maximum step. At
+   10 ps it takes half of that, and its delays move by less than 0.3 ps.
 
 4. Well bias
 ------------
@@ -336,6 +370,57 @@ found them, unless a run of the sign-off configuration is named.
    upper one would cost ss_cold the current that its bandwidth needs, and was not
    tried.
 
+4.17 Fold headroom in the shared reference
+   The long-channel pfets sit near 1.05 V of threshold at ss_cold. Fed straight into
+   a pfet diode, the subtraction of the upper threshold left 0.25 V for its nfet sink,
+   which at ss_hot went into triode with the threshold 14 % low. A W 320, L 8 um diode
+   and a W 128, L 16 um fold give it back its headroom.
+
+4.18 Finger count moves the threshold
+   The sign-off runs bin a device by its finger width, and the subtraction of the
+   upper threshold multiplies each part's error, so changing one copy's finger count
+   moved the threshold by 7 %. The copies were retuned with their final finger
+   counts.
+
+4.19 Threshold balance against ff_cold
+   Balancing the upper threshold to within 2.7 % at both ends of the temperature range
+   and putting tt at 4.4 mA at -20 C lifted ff_cold to 4.67 mA, 11.3 % overshoot and
+   0.90 dB of peaking. Holding ff_cold instead cut ss_cold's lower threshold by 2 %
+   and took the well loop's margin at ss with resistors low to 57 deg. The threshold
+   now holds ff_cold, ss_cold and 85 C, and reads 4.05 mA at -20 C at tt. The balance
+   is listed in signoff/pending (Kokpeak design review, finding 38).
+
+4.20 Anti-windup of the well loop
+   At ss_cold the well OTA's control node wound up to 1.40 V and nw came back only at
+   60 us (Kokpeak design review, finding 35). An nfet from control gated by the
+   sink's source never conducted below its threshold. A detector whose trip current
+   was a quarter of the bias current took that current from the sink's own limit, so
+   the well saturated at ss_cold and control oscillated with a 10 us period. A
+   detector at about a sixteenth of the bias current works, and trips near 90 mV at
+   -20 C and 130 mV at 85 C on the sink's source. Its pull-up is W 0.42, L 18 um,
+   because at L 20 um BSIM4's parameter check (Pclm) stops the ladder solve at ss.
+
+4.21 Start of the larger references
+   The references' mirrors grew to cut their mismatch, which put about 200 pF on
+   each bias node, and the W 0.42 um start device took 8 us. At W 4 um the start kicked
+   poly_mirror and upper_sum 0.42 V below vss. W 0.8 um with a lift on poly_mirror
+   while the reference starts was kept.
+
+4.22 Floating nodes pumped at power-up
+   At power-up replica_p_up rose 0.7 to 0.8 V above vdd, replica_p 0.45 V at ss_cold,
+   the OTA's tail 0.46 V and the sink's source 0.4 V, and poly_mirror fell 0.45 V
+   below vss (Kokpeak design review, finding 36). A series pair of pfets as pull-up
+   took its middle node 0.79 V below vss, and a start load of diodes alone did the
+   same. Weak pull-downs gated by the power-good wait, 2 pF on both replica nodes, the
+   gate area of the absent channel's mirrors in reference_load and a single L 18 um
+   pull-up hold every node within 60 mV of the rails.
+
+4.23 Well margin at ss with resistors low
+   With the lower threshold cut at 0.99 of the upper one, the well current at ss with
+   resistors low fell to 0.17 uA, its pole moved down and the loop's margin fell to
+   57 deg. A 40 by 40 um Miller capacitor gives 61.8 deg. 45 by 45 um gave 65 deg
+   but 39 us of settling at ss_cold.
+
 5. Drawn core
 -------------
 
@@ -366,8 +451,23 @@ found them, unless a run of the sign-off configuration is named.
    benches now simulate the same extraction with its parallel fingers joined by m
    (scripts/merge_fingers.py, 35 devices). Both give 4.588% overshoot and
    2.403 GHz at tt (scratch runs of the pulse and ac benches), and the whole run
-   takes 4.4 minutes. Fingers joined by m share one mismatch draw, so the chain's
-   own mismatch reads high in the mismatch rows.
+   takes 4.4 minutes. Fingers joined by m alone share one mismatch draw, which
+   Section 5.5 corrects.
+
+5.5 Merged fingers with one finger's mismatch
+   The kit scales each instance's mismatch by 1/sqrt(l w mult), and copies made with
+   m share one draw, so every merged device took the mismatch of a single finger,
+   about 7.5 times too much for 56 fingers (Kokpeak design review, finding 34). The
+   merge now writes mult beside m. Over 40 groups of 26 pfet fingers in one mismatch
+   run the merged devices' current sigma is 2.0 % against 1.4 % for the separate
+   fingers, and 8.1 % with m alone (tests/test_merge_fingers.py). Over the 30 samples
+   at tt the output level's sigma fell from 20.5 to 7.4 mV and the transimpedance's
+   from 0.45 to 0.26 dB (scratch runs of the dcop and ac benches on commit 3e932e9).
+
+5.6 Via of the limiter
+   A square 0.26 um via1 on the limiter's 0.23 um drain stripes left 16 errors of
+   rule via.5a, which asks metal1 to overlap via1 by 0.085 um in one direction. The
+   via is 0.26 by 0.32 um along the stripe.
 
 6. Real-number model
 --------------------
@@ -465,6 +565,21 @@ found them, unless a run of the sign-off configuration is named.
    100 us of the ranging train 1.48 times faster with output identical to the
    last digit.
 
+6.14 Listing of the pair in batch mode
+   The two-channel model bench finds each channel of kokpeak_rx2 from ngspice's
+   listing. listing e alone in batch mode ran no analysis, and ngspice exited 1. The
+   listing deck now runs an operating point as well.
+
+6.15 Keyword as a name
+   A variable named before in the two-channel testbench stopped Icarus with syntax
+   errors, because before is a SystemVerilog keyword. It was renamed.
+
+6.16 Transistor time of the two-channel comparison
+   40 ns of the pair took 49 s of CPU. The return channel's pulse now comes at 15 ns
+   and the run stops at 26 ns (26 s). One microsecond of the two-channel ranging train
+   took 18 minutes of transistor time, so the speed bench runs the transistors for
+   the first 200 ns and scales to a microsecond, which reads about a sixth high.
+
 7. Chain supply
 ---------------
 
@@ -511,3 +626,68 @@ found them, unless a run of the sign-off configuration is named.
    capacitor. With tt's upper threshold at 6.03 mA the initial error was small and
    vddc settled only at 35.6 us. The 5 um p-diffusion leg puts tt at 5.93 mA and
    29.2 us.
+
+8. Second channel
+-----------------
+
+8.1 Package ringing with the start pulse
+   With each channel on its own pads (1 nH and 0.2 ohm each) and nothing but vddc's
+   150 pF across the chip's supply, the 2 mA start pulse rang the start channel's
+   pads near 270 MHz, its on-chip supply moved from 1.678 to 1.745 V at ss_cold, and
+   its own output was 13.5 mV off 3 ns after the pulse. Damped capacitors between vdd
+   and vss of 300 pF with 2.5 ohm, 500 pF with 1.5 ohm, 500 pF with 2.5 ohm and 1 nF
+   with 1 ohm left 3.4, 3.5, 2.2 and 1.9 mV (scratch runs of the crosstalk bench at
+   ss_cold with ideal elements, on a stand-in channel with its own references).
+   supply_decap holds fifty units of a 9.8 pF MIM capacitor in series with a 125 ohm
+   res_high_po, 490 pF and 2.5 ohm in all. The same 490 pF without its resistors
+   left 4.6 mV at ss_cold against 2.4 mV damped. The return output moves less than
+   0.01 mV, because the two channels share only currents.
+
+8.2 Transimpedance of the two channels over mismatch
+   Over the 30 samples at tt the two channels' transimpedance at 100 MHz differs by
+   up to 1.22 dB (sigma 0.42 dB) against the 1 dB row. Each channel spreads 0.24 to
+   0.29 dB, and the chain alone on an ideal supply 0.31 dB. Held one group at a time
+   without mismatch (mult raised ten thousandfold), the chain's nfets carry 0.28 dB
+   of it, those of stages 2, 3 and 4 0.16, 0.12 and 0.18 dB and stage 5's 0.09 dB.
+   Three ways to cut it were tried on the chain alone (scratch runs of 30 samples at
+   tt):
+
+   - Stages 2 to 4 at twice their width, as stage 5 (schematic chain): 0.30 to 0.25 dB
+     for 2.9 mA more, with the coils and the layout to be done again.
+   - Stages coupled through 1 nF instead of DC, each on its own feedback resistor:
+     0.31 to 0.25 dB, so 0.19 dB comes from the offsets that pass from stage to stage.
+     No capacitor of that size can be placed between the stages.
+   - Rf1 with the mismatch of four times its area (mult = 4 on the extracted
+     resistor, which scales its mismatch alone): 0.32 to 0.29 dB.
+
+   None brings the pair's sigma near the 0.33 dB that the row would need over 30
+   samples, so the row is listed in signoff/pending.
+
+8.3 A 2 mA start pulse counted twice at ff_cold
+   At ff_cold the start output, released after the 2 mA start pulse, rises about
+   25 mV above its baseline and falls back 13 mV below it 0.8 ns after the pulse. The
+   ranging detector re-arms above the baseline and counts the second fall as a
+   spurious start, four in the train. The same release shows on one channel on an
+   ideal supply (+23 and -12 mV, overload bench at ff_cold), so it is the chain's
+   large-signal recovery. Three coil sets were tried on the overload bench at
+   ff_cold: xl4 at 2.4 nH (+25.3 and -10.9 mV), xl1 at 16 nH (+19.6 and -10.7 mV) and
+   xl2 and xl3 at 4.8 nH (+28.5 and -11.1 mV), each at a cost of 15 to 45 MHz at
+   ss_cold. None clears the detector's 10 mV threshold, and the function row of the
+   pair is listed in signoff/pending.
+
+8.4 Drift of the delay difference
+   With a set of references for each channel, the delay difference moved by up to
+   7.1 ps from -20 C to 85 C over the 30 samples at tt (sigma 3.3 ps). One shared
+   bias_reference brought it to 2.8 ps (sigma 1.5 ps), and its larger mirrors left it
+   there. What remains is each channel's own replica and receiving mirrors: the
+   difference spreads 2.5 ps (sigma) at -20 C, where the headers hold each chain near
+   4.2 mA, and 1.1 ps at 85 C, where they hold twice that. The 2 ps budget is listed
+   in signoff/pending.
+
+8.5 Reference slips that the pair rides out
+   Wiring slips between bias_reference and the return channel were tried on the
+   channels bench at tt: lower and upper swapped moved the delay difference by
+   1.1 ps, bias taken from lower by 0.1 ps, and bias taken from upper by 8.2 ps (5.0
+   to 7.7 ps at the fast corners). Only the lower threshold taken from the bias output
+   moves it past 10 ps (167 ps at ss_cold and 13 to 31 ps at the other corners other
+   than tt), which is the planted fault return_lower_from_bias.
