@@ -1,16 +1,16 @@
-.. datasheet_characteristics.rst    written by scripts/datasheet_table.py from CI of commit 3b65caf, do not edit
+.. datasheet_characteristics.rst    written by scripts/datasheet_table.py from CI run of commit 5896b1d, do not edit
 
-Every figure below comes from CI of commit 3b65caf. The typical figure is at tt (1.80 V,
-27 C), and the minimum and maximum are taken over the corners tt, ss_cold, ss_hot,
-ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C). The crossings column gives the range
-over ff_hires_cold, ff_hires_hot, ff_lowv_hot and ss_lores_cold, where resistor and
-transistor corners cross. The mismatch column gives the range over the fixed-seed
+Every figure below comes from CI run of commit 5896b1d. The typical figure is at tt
+(1.80 V, 27 C), and the minimum and maximum are taken over the corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C). The crossings column gives the
+range over ff_hires_cold, ff_hires_hot, ff_lowv_hot and ss_lores_cold, where resistor
+and transistor corners cross. The mismatch column gives the range over the fixed-seed
 mismatch run and the number of samples. A row whose figure is missing from the run is
 printed as not run.
 
 The rows of the specification are held in the table below.
 
-.. list-table:: Electrical characteristics, CI of commit 3b65caf
+.. list-table:: Electrical characteristics, CI run of commit 5896b1d
    :header-rows: 1
    :widths: 30 7 7 7 11 16 11 11
 
@@ -21,7 +21,7 @@ The rows of the specification are held in the table below.
      - Crossings
      - Mismatch
      - Limit
-     - Netlist [#netlist-cells]_
+     - Netlist [#netlist-datasheet-characteristics]_
    * - Transimpedance at 100 MHz
      - 62.5
      - 66.0
@@ -31,43 +31,43 @@ The rows of the specification are held in the table below.
      - min 60 dBohm
      - extracted core
    * - Bandwidth, -3 dB
-     - 2.00
-     - 3.06
-     - 4.64
-     - 2.39 to 4.43
-     - 1.88 to 2.07, 30 at ss_cold
+     - 1.94
+     - 2.95
+     - 4.62
+     - 2.31 to 4.36
+     - 1.87 to 1.98, 30 at ss_cold
      - min 1.5 GHz
      - extracted core
    * - Overshoot, 20 uA 1 ns pulse
-     - 7.95
-     - 7.95
-     - 9.96
-     - 0.807 to 8.91
-     - –
+     - 7.22
+     - 7.22
+     - 8.35
+     - 0.845 to 8.47
+     - 6.55 to 10.3, 30 at ff_cold
      - max 15 %
      - extracted core
    * - Input noise current, 1 MHz to 2 GHz average
-     - 7.01
-     - 7.37
-     - 8.93
+     - 7.06
+     - 7.42
+     - 8.97
      - –
      - –
      - max 15 pA/rtHz
      - extracted core
    * - Overload error from 3 ns after a 2 mA 1 ns pulse
-     - 0.873
-     - 0.967
-     - 3.83
-     - 0.673 to 4.13
+     - 0.524
+     - 0.598
+     - 3.28
+     - 0.436 to 3.02
      - –
      - max 5 mV
      - extracted core
    * - Output operating point shift, 1 uA to 100 uA
-     - 2.09
-     - 3.04
+     - 2.08
+     - 3.03
      - 4.25
-     - 2.23 to 2.94
-     - 2.73 to 3.31, 30 at tt
+     - 2.22 to 2.94
+     - 2.87 to 3.21, 30 at tt
      - max 20 mV
      - extracted core
    * - Output operating point shift over the mismatch run
@@ -75,7 +75,7 @@ The rows of the specification are held in the table below.
      - –
      - –
      - –
-     - 2.73 to 3.31, 30 at tt
+     - 2.87 to 3.21, 30 at tt
      - max 20 mV
      - extracted core
    * - DC-restore loop phase margin
@@ -87,9 +87,9 @@ The rows of the specification are held in the table below.
      - min 60 deg
      - extracted core
    * - Supply power
-     - 19.7
-     - 19.7
-     - 19.7
+     - 20.2
+     - 20.2
+     - 20.2
      - –
      - –
      - max 60 mW
@@ -111,34 +111,33 @@ The rows of the specification are held in the table below.
      - max 0 pulses
      - extracted core
    * - Least phase margin of the five stage loops
-     - 66.4
-     - 73.0
-     - 79.9
+     - 67.0
+     - 73.5
+     - 80.5
      - –
      - –
      - min 45 deg
      - extracted core
    * - Settling time after a 1 us supply ramp
-     - 6.83
-     - 20.3
-     - 26.2
+     - 7.56
+     - 14.3
+     - 35.6
      - –
      - –
      - max 50 us
      - extracted core
    * - Model bandwidth error against the transistors
-     - 1.18
-     - 1.18
-     - 1.18
+     - 1.39
+     - 1.39
+     - 1.39
      - –
      - –
      - max 10 %
      - extracted core
 
-The design's own rows, from the design review and the well bias, are held in the same
-run.
+The design's own rows, beyond the specification, are held in the same run.
 
-.. list-table:: Design rows, CI of commit 3b65caf
+.. list-table:: Design rows, CI run of commit 5896b1d
    :header-rows: 1
    :widths: 30 7 7 7 11 16 11 11
 
@@ -149,13 +148,13 @@ run.
      - Crossings
      - Mismatch
      - Limit
-     - Netlist [#netlist-cells]_
+     - Netlist [#netlist-datasheet-characteristics]_
    * - Least sink current at 1 uA ambient
      - 11.7
      - 15.6
      - 21.4
      - –
-     - 14.2 to 17.3, 30 at tt
+     - 13.6 to 17.6, 30 at tt
      - min 5 uA
      - extracted core
    * - Least sink current over the mismatch run
@@ -163,29 +162,29 @@ run.
      - –
      - –
      - –
-     - 14.2 to 17.3, 30 at tt
+     - 13.6 to 17.6, 30 at tt
      - min 5 uA
      - extracted core
    * - Well-bias loop phase margin where it regulates
-     - 68.4
+     - 71.8
      - –
-     - 75.8
+     - 76.0
      - –
      - –
      - min 60 deg
      - extracted core
    * - Substrate current at the operating point
-     - 0.00833
-     - 0.00833
-     - 5.78
-     - 0.0102 to 4.91
+     - 0.00835
+     - 0.00835
+     - 4.71
+     - 0.0103 to 3.22
      - –
      - max 20 uA
      - extracted core
    * - Substrate current during a 1 us supply ramp
-     - 0.606
-     - 0.835
-     - 1.65
+     - 0.712
+     - 0.861
+     - 0.944
      - –
      - –
      - max 20 uA
@@ -195,45 +194,77 @@ run.
      - –
      - –
      - –
-     - 1.88 to 2.07, 30 at ss_cold
+     - 1.87 to 1.98, 30 at ss_cold
      - min 1.5 GHz
      - extracted core
    * - Phase margin of the header loop where it regulates
-     - 65.2
-     - 89.4
-     - 89.4
-     - 68.3 to 84.9
+     - 64.6
+     - 89.2
+     - 89.2
+     - 68.0 to 84.3
      - –
      - min 60 deg
      - extracted core
    * - Drop across the fully-on header, vdd - vddc
-     - 4.24
+     - 4.17
      - –
-     - 4.24
-     - 4.19
+     - 4.17
+     - 4.07
      - –
      - max 5 mV
      - extracted core
-   * - Largest rise of the transimpedance above its 100 MHz level
-     - 0.191
-     - 0.456
-     - 0.773
-     - 0.000660 to 0.414
+   * - Largest node excursion beyond the rails in the supply ramp
+     - 0.0484
+     - 0.0522
+     - 0.0642
      - –
+     - –
+     - max 0.3 V
+     - extracted core
+   * - Largest rise of the transimpedance above its 100 MHz level
+     - 0.156
+     - 0.363
+     - 0.595
+     - 0.000180 to 0.287
+     - 0.418 to 0.734, 30 at ff_cold
+     - max 1 dB
+     - extracted core
+   * - Overshoot for a 20 uA, 1 ns pulse over the fixed-seed mismatch run, every sample
+     - –
+     - –
+     - –
+     - –
+     - 6.55 to 10.3, 30 at ff_cold
+     - max 15 %
+     - extracted core
+   * - Largest rise of the transimpedance above its 100 MHz level over the fixed-seed mismatch run, every sample
+     - –
+     - –
+     - –
+     - –
+     - 0.418 to 0.734, 30 at ff_cold
      - max 1 dB
      - extracted core
    * - \-3 dB bandwidth with 250 fF source and load, upper bound
-     - 2.00
-     - 3.06
-     - 4.64
-     - 2.39 to 4.43
+     - 1.94
+     - 2.95
+     - 4.62
+     - 2.31 to 4.36
      - –
      - max 5.5 GHz
      - extracted core
+   * - Stage 1 input peak during a 2 mA 1 ns pulse
+     - 1.21
+     - 1.35
+     - 1.48
+     - 1.28 to 1.37
+     - –
+     - max 1.95 V
+     - extracted core
    * - Real-number model -3 dB bandwidth against the transistors, every corner
-     - 0.809
-     - 1.18
-     - 1.76
+     - 0.772
+     - 1.39
+     - 2.50
      - –
      - –
      - max 5 %
@@ -241,7 +272,7 @@ run.
    * - Real-number model output baseline at 100 uA of ambient against the transistors
      - 0.117
      - 0.201
-     - 0.306
+     - 0.305
      - –
      - –
      - max 1 mV
@@ -250,7 +281,7 @@ run.
 The stretch rows, the specification's and the design's own, are printed only and gate
 nothing.
 
-.. list-table:: Stretch rows, CI of commit 3b65caf
+.. list-table:: Stretch rows, CI run of commit 5896b1d
    :header-rows: 1
    :widths: 30 7 7 7 11 16 11 11
 
@@ -261,33 +292,41 @@ nothing.
      - Crossings
      - Mismatch
      - Limit
-     - Netlist [#netlist-cells]_
+     - Netlist [#netlist-datasheet-characteristics]_
    * - Bandwidth, -3 dB
-     - 2.00
-     - 3.06
-     - 4.64
+     - 1.94
+     - 2.95
+     - 4.62
      - –
      - –
      - min 2 GHz
      - extracted core
    * - Input noise current, 1 MHz to 2 GHz average
-     - 7.37
-     - 7.37
-     - 7.37
+     - 7.42
+     - 7.42
+     - 7.42
      - –
      - –
      - max 10 pA/rtHz
      - extracted core
+   * - Sigma over mean of the chain's current over the fixed-seed mismatch run, printed only
+     - –
+     - –
+     - –
+     - –
+     - 0.0275, sigma/mean of 30 at ff_cold
+     - max 0.03
+     - extracted core
    * - Transistors' CPU time over the model's on the first microsecond of a ranging train
-     - 3349
-     - 3349
-     - 3349
+     - 2637
+     - 2637
+     - 2637
      - –
      - –
      - min 1000 x
      - extracted core
 
-.. [#netlist-cells] Every receiver testbench simulates tia_chain as extracted from its
-   layout, and the sign-off report names the netlist of each row as schematic because
-   the cells dcr_filter, dcr_ota, dcr_sink, well_bias and chain_supply are simulated
-   from their schematics.
+.. [#netlist-datasheet-characteristics] Every receiver testbench simulates tia_chain as
+   extracted from its layout, and the sign-off report names the netlist of each row as
+   schematic because the cells dcr_filter, dcr_ota, dcr_sink, well_bias, chain_supply,
+   bias_reference, reference_load and supply_decap are simulated from their schematics.

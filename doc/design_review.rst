@@ -14,11 +14,12 @@ finding is listed below with its failing case, its severity, the change made to 
 plan, and the bench or run that covers it. Findings 13 and 14 came from a later
 reading of the plan, findings 15 to 19 from the review of the well bias that was
 added after the first circuit missed its bandwidth at ss_cold, findings 20 to 22
-from the first runs of the real-number model, and findings 23 to 29 from the review
-of the chain supply, which was added to hold the chain current from the fast side.
-Findings 24 and 27, and the package's part of finding 26, belong to the standby mode
-and the second channel, which are not built yet. Figures are from the runs named in
-Section 2, with tia_chain extracted.
+from the first runs of the real-number model, findings 23 to 29 from the review of
+the chain supply, which was added to hold the chain current from the fast side, and
+findings 30 to 42 from the review of the landed chain supply and of the plan for the
+second channel and standby. Findings 24, 27 and 33 belong to the standby mode, which
+is not built yet. Figures are from the runs named in Section 2, with tia_chain
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +211,9 @@ Section 2, with tia_chain extracted.
      - Header drop eats the slow corner's margin
      - ac at ss_cold with 15 mV across the header: about 2 % of bandwidth, and the package's 0.2 ohm another 6 mV in the two-channel top
      - moderate
-     - A 7.5 mm header, 0.57 ohm fully on, whose gate capacitance enters the header loop. The package belongs to the two-channel top, which is not built yet.
-     - supply at ss_cold (row header_drop) and ac at ss_cold
-     - 4.24 mV at ss_cold and 4.19 mV at ss, -20 C, resistors low. 2.00 GHz at ss_cold
+     - A 7.5 mm header, 0.57 ohm fully on, whose gate capacitance enters the header loop. In the two-channel top each channel has its own pads (finding 32).
+     - supply at ss_cold (row header_drop), ac at ss_cold, and crosstalk at ss_cold on the pads (row header_drop_package)
+     - 4.17 mV at ss_cold on an ideal supply, 4.19 mV behind the pads. 1.94 GHz at ss_cold
    * - 27
      - The standby figures cannot be produced from kokpeak_rx
      - a standby bench on kokpeak_rx, whose ports are pd, out, vdd and vss
@@ -234,11 +235,112 @@ Section 2, with tia_chain extracted.
      - The startup bench prints the settling of each loop (output, nw and vddc). The header loop crosses over near 1.7 MHz at ff, so vddc settles even at tt, where the header sits near dropout.
      - startup at every corner (row startup, limit 50 us)
      - output 26.2 us at ss_cold, well 28.1 us there, vddc 29.2 us at tt, the last loop to settle
+   * - 30
+     - Two channels ring the package in the signal band
+     - two receivers on one vdd and vss of 1 nH and 0.2 ohm each, a 2 mA start pulse at ss_cold: the return output moves -9.9 and +11.2 mV against 4 mV
+     - serious
+     - Each channel has its own vdd and vss pads, and its photodiode and load return to its on-chip vss. Each channel holds supply_decap between its vdd and vss, 490 pF of MIM in series with 2.5 ohm of res_high_po, which damps the pads' ring with the chip's capacitance. Only currents from bias_reference cross between the channels.
+     - crosstalk at every corner, ss_cold included (rows crosstalk and start_ring)
+     - return output moves 0.0023 mV or less. The start output is within 0.51 to 2.72 mV of its baseline from 3 ns after its own 2 mA pulse
+   * - 31
+     - Two headers cannot share one well bias
+     - a second header on the same drive at ff_cold: the second chain takes 7.7 mA, 1.7 times the first, and overshoots by more than 20 %
+     - serious
+     - Each channel (kokpeak_channel) keeps its own replicas, well loop, header loop and vddc. The PTAT reference and the two threshold references with their start-up moved into bias_reference, which forms each threshold once and sources a 1:1 copy of each into each channel's own diodes, so both channels compare against the same thresholds.
+     - channels over the 30-sample mismatch run at tt (rows transimpedance_difference_mismatch, delay_difference_mismatch), supply on each channel at every corner
+     - delay difference 3.18 ps or less (sigma 1.60 ps). The transimpedance difference reaches 1.22 dB in one sample (sigma 0.42 dB) against 1 dB and is listed in signoff/pending
+   * - 32
+     - Header drop and package drop read as one
+     - ss_cold, two channels through 0.4 ohm of package: 6.1 mV falls in the package, and vdd - vddc from the board reads 10.4 mV against the header's 5 mV budget
+     - moderate
+     - The crosstalk bench reads each header's drop from its channel's on-chip vdd and prints the drop across both pads beside it. The bandwidth is judged with the pads at every corner.
+     - crosstalk at ss_cold (row header_drop_package) and at every corner (row bandwidth_package)
+     - header 4.19 mV and pads 2.93 and 3.13 mV at ss_cold. 1.937 GHz at ss_cold on the pads against 1.940 GHz on an ideal supply
+   * - 33
+     - Standby as planned draws 474 uA and wakes as a full restart
+     - operating point with vddc at 0 and the header's gate at vdd: 212 uA in the gate resistor and 260 uA in the references, and the power-good hold forces a 20 to 29 us start-up on wake-up
+     - serious
+     - Belongs to the standby mode, which is not built yet.
+     - standby bench (not built)
+     - not run
+   * - 34
+     - The finger merge multiplies the core's mismatch by the square root of the finger count
+     - 40 nfets of 56 fingers at tt: 13.2 % current sigma with m alone against 1.9 % with mult beside it
+     - serious
+     - scripts/merge_fingers.py writes mult=N beside m=N. Its test compares 40 merged devices of 26 pfet fingers with 40 groups of separate fingers in one mismatch run, within three standard errors of the sigmas' ratio, and shows that m alone falls outside.
+     - tests/test_merge_fingers.py, and every mismatch row
+     - 2.0 % merged, 1.4 % separate, 8.1 % with m alone. The output level's sigma over 30 samples at tt fell from 20.5 to 6.4 mV
+   * - 35
+     - The well loop winds up during start-up at ss_cold
+     - startup at ss_cold run to 400 us: control winds up to 1.40 V and nw comes back only at 60 us, unseen by a bench that judged against its own sample at 60 us
+     - serious
+     - A detector on the sink's source, at about a sixteenth of the OTA's bias current, holds the control node once the sink reaches its limit. The startup bench judges the output, nw and vddc against the operating point and prints each settling.
+     - startup at every corner (row startup)
+     - output 35.6 us and nw 48.1 us at ss_cold, the last to settle. The 35 us budget of the plan is missed by 0.6 us and listed in signoff/pending
+   * - 36
+     - A node of the well bias is pumped above vdd at power-up
+     - startup at ss_cold: replica_p_up at 2.52 V with vdd at 1.71 V, poly_mirror at -0.45 V
+     - serious
+     - Weak pull-downs gated by the power-good wait, 2 pF on both replica nodes, a lift on poly_mirror while the references start, and reference_load, which gives the reference outputs of a single receiver the load of the absent channel. The startup bench saves every node and prints the largest excursion beyond the rails.
+     - startup at every corner (row node_excursion, 0.3 V)
+     - 0.048 to 0.064 V, the largest at ff_cold
+   * - 37
+     - The chain's sources sit 0.65 V forward of their well at ss_cold
+     - supply and startup at ss_cold: vddc - nw settles at 635 to 655 mV
+     - moderate
+     - None to the design. The datasheet gives the forward bias and the substrate current at every corner and the tap rule that the layout will follow.
+     - ac, well_loop and startup at every corner (rows substrate_current, substrate_startup)
+     - 629 mV at ss_cold and 190 mV at ss_hot. Substrate current 4.71 uA bound at the operating point, 0.94 uA in the ramp
+   * - 38
+     - The upper threshold runs 3 to 6 % under its intent when cold
+     - supply at -20, 0, 27, 50 and 85 C: 4.12 mA at -20 C at tt against 4.4 mA, and 3.5 % spread with the resistor corners at 85 C
+     - minor
+     - Three balances were tried (Kokpeak design notes, Section 4.19). Balancing both ends lifted ff_cold's overshoot to 11.3 % and its peaking to 0.90 dB, so the threshold holds ff_cold, ss_cold and 85 C instead, and the balance is listed in signoff/pending.
+     - supply at every corner and crossing
+     - 4.05 mA at -20 C and 7.99 mA at 85 C at tt, 8.5 % spread with the resistor corners at 85 C
+   * - 39
+     - Overshoot and peaking at ff_cold sit at their limits over mismatch
+     - pulse and ac at ff_cold over 30 samples: overshoot up to 13.95 % (mean 9.95 %, sigma 1.74 %) and peaking up to 1.14 dB
+     - serious
+     - The upper threshold is formed once in bias_reference from larger weak-inversion pairs and mirrors, and reaches each channel through a 1:1 copy. Its sigma at ff_cold fell from 3.9 to 2.7 %. The coils were not moved.
+     - pulse and ac at ff_cold over 30 samples (rows overshoot_mismatch_ff_cold, peaking_mismatch_ff_cold, chain_current_spread)
+     - overshoot 6.5 to 10.3 %, peaking 0.42 to 0.73 dB, chain current sigma 2.75 % of its mean
+   * - 40
+     - A 2 mA return drives the input node 0.58 V above vdd
+     - overload at ss_hot: stage 1's input at 2.29 V with vdd at 1.71 V
+     - serious
+     - A limiter in tia_input, a diode-connected 4 um nfet from in to fb, drawn in the core. It adds 3.3 fF at the input, 1.0 fF of it across Rf1, and costs tt 2.6 % of bandwidth.
+     - overload at every corner and crossing (row input_peak, 1.95 V), crosstalk
+     - 1.21 to 1.48 V, recovery 3.28 mV or less. vddc still moves 46 mV at ff_cold under the pulse (listed)
+   * - 41
+     - Walk of delay with amplitude
+     - pulse at tt, 20 uA to 2 mA: 67 ps at 50 % of the output's own peak
+     - minor
+     - None to the design. The datasheet gives the walk table for the sensor's correction, and the crosstalk bench prints the walk of the return channel.
+     - crosstalk at every corner (row walk, printed only)
+     - 68.1 ps at tt, 48.7 to 111.6 ps over the corners
+   * - 42
+     - Output baseline spread over mismatch
+     - pulse at ff_cold over 30 samples: baseline 744 to 813 mV (sigma 16.5 mV) with the merge's excess mismatch
+     - minor
+     - None to the design. The datasheet gives the output level at every corner and its spread over the mismatch run with the merge corrected, so the comparator behind can track it or be AC-coupled.
+     - dcop over the 30-sample mismatch run at tt (row op_shift_mismatch), which prints the output level
+     - 837 to 864 mV at tt, sigma 6.4 mV
 
 2. Runs
 -------
 
-The figures of Section 1 are from the CI run of commit 3b65caf (.ci/run on a clean
+The figures of findings 30 to 42 are from the CI run of commit 5896b1d (.ci/run on a
+clean clone with an empty HOME, ``signoff run`` on every configuration in signoff/),
+with tia_chain extracted from its layout and its parallel fingers joined with mult,
+and every other cell from its schematic. The failing cases are the review's own, from
+copies of the CI decks of commit ea7c4c0. The sigma of the merged fingers is from the
+test of the finger merge. The output level's sigma before the merge was corrected and
+the threshold's sigma at ff_cold before and after are from scratch runs of the dcop
+and supply benches while the repairs were made (Kokpeak design notes, Sections 5.5
+and 4.19). The figures of finding 26 are from the same CI run of commit 5896b1d.
+
+The figures of findings 1 to 29 are from the CI run of commit 3b65caf (.ci/run on a clean
 clone with an empty HOME, ``signoff run`` on signoff/kokpeak.toml and
 signoff/crossings.toml), with tia_chain extracted from its layout and its parallel
 fingers joined, and dcr_filter, dcr_ota, dcr_sink, well_bias and chain_supply from

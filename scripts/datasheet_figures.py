@@ -12,6 +12,7 @@ import statistics
 import sys
 import tempfile
 import textwrap
+import tomllib
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE  = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -28,14 +29,26 @@ MATCHING = [("zt_offset_db", "Transimpedance at 100 MHz, return less start", "dB
             ("delay_offset_ps", "Delay, return less start", "ps", 2),
             ("drift_offset_ps", "Change of the delay difference from -20 C to 85 C", "ps", 2)]
 
-WELL = [("supply", "forward_mv", "Chain source to well forward bias (vddc - nw)", "mV"),
-        ("supply", "well_mv", "Well below vdd", "mV"),
-        ("well_loop", "substrate_bound_ua", "Substrate current at the operating point, 19 times the well current", "uA"),
+WELL = [("well_loop", "substrate_bound_ua", "Substrate current at the operating point, 19 times the well current", "uA"),
         ("startup", "substrate_peak_ua", "Largest substrate current of the kit's PNP in the supply ramp", "uA")]
 
 
 class InputError(Exception):
     pass
+
+
+def corner_supplies(path):
+    """vdd of each corner of a limits file."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"cannot read the corners of {path}: {error}") from None
+    supplies = {corner.get("name"): corner.get("vdd") for corner in corners}
+    missing = [name for name in CORNERS if not isinstance(supplies.get(name), (int, float))]
+    if missing:
+        raise InputError(f"{path}: no vdd for {', '.join(missing)}")
+    return supplies
 
 
 # ----------------------------------------------------------------------------
@@ -131,31 +144,38 @@ def baseline_table(single):
     return simple_table(["Corner", "Output at 1 uA (mV)"], rows)
 
 
-def well_table(single):
-    rows = []
+def well_table(single, supplies):
+    # The ac bench runs at every corner and prints the well's depth below vdd
+    # and vddc, so the forward bias of the chain's sources is taken from it.
+    well = [figure(single, "ac", corner, "well_mv") for corner in CORNERS]
+    vddc = [figure(single, "ac", corner, "vddc_v") for corner in CORNERS]
+    forward = [depth - (supplies[corner] - level) * 1e3 for corner, depth, level in zip(CORNERS, well, vddc)]
+    rows = [["Chain source to well forward bias, vddc - nw (mV)"] + [number(value, 1) for value in forward],
+            ["Well below vdd (mV)"] + [number(value, 1) for value in well]]
     for bench, name, label, unit in WELL:
         rows.append([f"{label} ({unit})"] + [number(figure(single, bench, corner, name), 2) for corner in CORNERS])
     return simple_table(["Quantity"] + CORNERS, rows)
 
 
-def document(single, rx2, run):
+def document(single, rx2, run, supplies):
     walk = walk_table(rx2)
     matching, count = matching_table(rx2)
     baseline = baseline_table(single)
-    well = well_table(single)
+    well = well_table(single, supplies)
     lines = [f".. datasheet_figures.rst    written by scripts/datasheet_figures.py from {run}, do not edit", ""]
     lines += [f"The delay of the return channel for returns of 20 uA to 2 mA is given in ps in the table "
-              f"below, from the crosstalk bench of {run}. Each delay runs from the 50 % point of the "
+              f"below, from the crosstalk bench in the {run}. Each delay runs from the 50 % point of the "
               f"return's leading edge to the output's fall through half its own peak excursion.", ""]
     lines += walk + [""]
     lines += [f"The differences between the two channels over the {count} fixed-seed mismatch samples "
-              f"at tt of the channels bench of {run} are listed below.", ""]
+              f"at tt of the channels bench in the {run} are listed below.", ""]
     lines += matching + [""]
     lines += [f"The output level at 1 uA of ambient is given below at every corner and over the "
-              f"mismatch run, from the dcop bench of {run}.", ""]
+              f"mismatch run, from the dcop bench in the {run}.", ""]
     lines += baseline + [""]
     lines += [f"The forward bias of the chain's sources into their well and the substrate current "
-              f"are given below at every corner, from the supply, well_loop and startup benches of {run}.", ""]
+              f"are given below at every corner, from the ac, well_loop and startup benches in the {run}. "
+              f"A negative forward bias is a reverse bias.", ""]
     lines += well + [""]
     return "\n".join(wrap_paragraphs(lines)) + "\n"
 
@@ -184,10 +204,11 @@ def main(arguments=None):
     parser.add_argument("single", help="run folder of signoff run on signoff/kokpeak.toml")
     parser.add_argument("pair", help="run folder of signoff run on signoff/kokpeak_rx2.toml")
     parser.add_argument("--run", required=True, help="name of the run, printed in the text")
+    parser.add_argument("--limits", default="signoff/kokpeak.limits.toml", help="corners and their vdd")
     parser.add_argument("--out", default="doc/datasheet_figures.rst")
     options = parser.parse_args(arguments)
     try:
-        text = document(options.single, options.pair, options.run)
+        text = document(options.single, options.pair, options.run, corner_supplies(options.limits))
     except (InputError, statistics.StatisticsError) as error:
         print(f"datasheet_figures: {error}", file=sys.stderr)
         return 1

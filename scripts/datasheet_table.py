@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 HEADER  = ["row", "where", "value", "unit", "netlist"]
 SAMPLE  = re.compile(r"^(\S+) sample (\d+)$")
+SUMMARY = re.compile(r"^(\S+), (\S+) of (\d+) samples$")
 NOT_RUN = "not run"
 BLANK   = "\u2013"
 
@@ -164,11 +165,19 @@ def read_values(path, config):
                                      f"'{specs[row].get('unit', '')}'")
 
                 match = SAMPLE.match(where)
-                corner = match.group(1) if match else where
+                summary = SUMMARY.match(where)
+                corner = (match or summary).group(1) if (match or summary) else where
                 if corner not in corners:
                     raise InputError(f"{path}, line {number}: '{where}' is no corner of {config['path']}")
-                entry = values.setdefault(row, {"corners": {}, "samples": {}, "netlist": set()})
-                bucket, key = (entry["samples"], (corner, int(match.group(2)))) if match else (entry["corners"], corner)
+                entry = values.setdefault(row, {"corners": {}, "samples": {}, "summary": {}, "netlist": set()})
+                if summary:
+                    if summary.group(2) != specs[row].get("statistic"):
+                        raise InputError(f"{path}, line {number}: '{where}' is not the row's statistic")
+                    bucket, key = entry["summary"], corner
+                elif match:
+                    bucket, key = entry["samples"], (corner, int(match.group(2)))
+                else:
+                    bucket, key = entry["corners"], corner
                 if key in bucket:
                     raise InputError(f"{path}, line {number}: {row} at {where} is given twice")
                 bucket[key] = value
@@ -283,6 +292,13 @@ def parameter(spec, config):
 
 def sample_span(spec, entry, config, missing):
     corners = sample_corners(spec, config)
+    if spec.get("statistic"):
+        found = entry["summary"] if entry else {}
+        if any(corner not in found for corner in corners):
+            missing.add(spec["name"])
+            return NOT_RUN
+        return "; ".join(f"{number(found[corner])}, {spec['statistic']} of {spec['samples']} at {corner}"
+                         for corner in corners)
     found = [value for (corner, _), value in (entry["samples"].items() if entry else []) if corner in corners]
     expected = spec["samples"] * len(corners)
     if not found:
@@ -349,9 +365,9 @@ def rst_text(text):
     return text
 
 
-def list_table(title, rows):
+def list_table(title, rows, label):
     header = ["Parameter", "Min", "Typ", "Max", "Crossings", "Mismatch", "Limit",
-              "Netlist [#netlist-cells]_"]
+              f"Netlist [#{label}]_"]
     lines = [f".. list-table:: {rst_text(title)}", "   :header-rows: 1", "   :widths: 30 7 7 7 11 16 11 11", ""]
     for row in [header] + rows:
         for column, cell in enumerate(row):
@@ -385,9 +401,11 @@ def names_text(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def document(run, config, tables, crossings):
+def document(run, config, tables, crossings, name="datasheet_characteristics.rst"):
+    # Each included file needs a footnote label of its own in the datasheet.
+    label = "netlist-" + os.path.splitext(name)[0].replace("_", "-")
     typical = typical_corner(config)
-    lines = [f".. datasheet_characteristics.rst    written by scripts/datasheet_table.py from {run}, do not edit",
+    lines = [f".. {name}    written by scripts/datasheet_table.py from {run}, do not edit",
              ""]
     intro = (f"Every figure below comes from {run}. The typical figure is at "
              f"{typical['name']} ({typical.get('vdd', 0):.2f} V, {typical.get('temp', 0):g} C), and the minimum "
@@ -412,7 +430,7 @@ def document(run, config, tables, crossings):
     }
     for group in ("specification", "design", "stretch"):
         if tables[group]:
-            lines += [wrap(sentences[group]), ""] + list_table(titles[group], tables[group]) + [""]
+            lines += [wrap(sentences[group]), ""] + list_table(titles[group], tables[group], label) + [""]
 
     drawn = drawn_cells(config)
     schematic = [cell for cell in config["library"] if cell not in drawn]
@@ -425,7 +443,7 @@ def document(run, config, tables, crossings):
         note = f"{extracted}."
     else:
         note = f"{kept[0].upper()}{kept[1:]}."
-    lines += [wrap(f".. [#netlist-cells] {note}", "   "), ""]
+    lines += [wrap(f".. [#{label}] {note}", "   "), ""]
     return "\n".join(lines)
 
 
@@ -469,7 +487,7 @@ def build(args):
                        crossing_cell(spec["name"], crossings, missing), BLANK, limit_text(spec),
                        netlist_text(spec, crossings[0], crossings[1].get(spec["name"]))]
                 tables["stretch" if spec.get("stretch") else "design"].append(row)
-    return document(args.run, config, tables, crossings), missing
+    return document(args.run, config, tables, crossings, os.path.basename(args.out)), missing
 
 
 def main():

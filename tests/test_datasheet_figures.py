@@ -15,7 +15,8 @@ spec = importlib.util.spec_from_file_location("datasheet_figures", SCRIPT)
 datasheet_figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet_figures)
 
-CORNERS = datasheet_figures.CORNERS
+CORNERS  = datasheet_figures.CORNERS
+SUPPLIES = {corner: 1.8 for corner in CORNERS}
 
 
 # ----------------------------------------------------------------------------
@@ -34,7 +35,7 @@ def log(root, bench, where, figures, noise=True):
 def single_run(root, levels=(0.80, 0.83, 0.86)):
     for index, corner in enumerate(CORNERS):
         log(root, "dcop", corner, {"out_1ua_v": 0.8 + 0.01 * index})
-        log(root, "supply", corner, {"forward_mv": 100.0 * index, "well_mv": 110.0 * index})
+        log(root, "ac", corner, {"well_mv": 110.0 * index, "vddc_v": 1.79 - 0.01 * index})
         log(root, "well_loop", corner, {"substrate_bound_ua": 1.5 * index})
         log(root, "startup", corner, {"substrate_peak_ua": 0.25 * index})
     for number, level in enumerate(levels, start=1):
@@ -62,7 +63,7 @@ class Tables(unittest.TestCase):
         self.folder.cleanup()
 
     def text(self):
-        return datasheet_figures.document(self.single, self.pair, "test run")
+        return datasheet_figures.document(self.single, self.pair, "test run", SUPPLIES)
 
     def row(self, text, label):
         return next(line for line in text.splitlines() if line.startswith(label))
@@ -79,7 +80,8 @@ class Tables(unittest.TestCase):
         self.assertEqual(delay[-4:], ["0", "2.65", "-3.00", "ps"])
         self.assertEqual(self.row(text, "ff_hot").split()[1], "840.0")
         self.assertIn("800.0 to 860.0, sigma 30.0", text)
-        self.assertEqual(self.row(text, "Chain source").split()[-5:], ["0", "100.00", "200.00", "300.00", "400.00"])
+        # 110 mV a corner below vdd, less 10 mV a corner more across the header
+        self.assertEqual(self.row(text, "Chain source").split()[-5:], ["-10.0", "90.0", "190.0", "290.0", "390.0"])
 
     def test_worst_in_either_order(self):
         for delays, worst in (((-3.0, 1.0, 2.5), "-3.00"), ((3.5, -1.0, 2.0), "3.50")):
@@ -98,7 +100,7 @@ class Tables(unittest.TestCase):
     def test_garbled_figure_fails(self):
         single_run(self.single)
         pair_run(self.pair)
-        log(self.single, "supply", "ff_cold", {"forward_mv": "garbled", "well_mv": 1.0})
+        log(self.single, "ac", "ff_cold", {"well_mv": "garbled", "vddc_v": 1.7})
         with self.assertRaises(datasheet_figures.InputError):
             self.text()
 
@@ -108,9 +110,18 @@ class Tables(unittest.TestCase):
         with self.assertRaises(datasheet_figures.InputError):
             self.text()
 
+    def test_corner_without_supply_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "limits.toml")
+            with open(path, "w") as handle:
+                handle.write('[[corner]]\nname = "tt"\nvdd = 1.8\n')
+            with self.assertRaisesRegex(datasheet_figures.InputError, "no vdd for ss_cold"):
+                datasheet_figures.corner_supplies(path)
+
     def test_missing_run_folder_fails(self):
         single_run(self.single)
         self.assertEqual(datasheet_figures.main([self.single, self.pair, "--run", "test run",
+                                                 "--limits", os.path.join(ROOT, "signoff", "kokpeak.limits.toml"),
                                                  "--out", os.path.join(self.folder.name, "out.rst")]), 1)
         self.assertFalse(os.path.exists(os.path.join(self.folder.name, "out.rst")))
 

@@ -80,6 +80,32 @@ class Picking(unittest.TestCase):
                 else:
                     self.assertEqual(datasheet_table.load_config(path)["specs"][0]["name"], "walk")
 
+    def test_statistic_row(self):
+        config_text = ('[[corner]]\nname = "tt"\nprocess = "tt"\n[[corner]]\nname = "ff_cold"\nprocess = "ff"\n'
+                       '[[spec]]\nname = "spread"\nfigure = "pulse.chain_ma"\nmax = 0.03\nstatistic = "sigma/mean"\n'
+                       'samples = 30\ncorners = ["ff_cold"]\n')
+        rows = {"right": ('spread,"ff_cold, sigma/mean of 30 samples",0.0275,,schematic\n', None),
+                "wrong statistic": ('spread,"ff_cold, sigma of 30 samples",0.0275,,schematic\n', "statistic"),
+                "wrong corner": ('spread,"ss_cold, sigma/mean of 30 samples",0.0275,,schematic\n', "no corner")}
+        for case, (line, error) in rows.items():
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as folder:
+                config_path = os.path.join(folder, "config.toml")
+                values_path = os.path.join(folder, "values.csv")
+                with open(config_path, "w") as f:
+                    f.write(config_text)
+                with open(values_path, "w") as f:
+                    f.write("row,where,value,unit,netlist\n" + line)
+                config = datasheet_table.load_config(config_path)
+                if error:
+                    with self.assertRaisesRegex(datasheet_table.InputError, error):
+                        datasheet_table.read_values(values_path, config)
+                    continue
+                values = datasheet_table.read_values(values_path, config)
+                missing = set()
+                row = datasheet_table.table_row(config["specs"][0], config, values, None, missing)
+                self.assertEqual(row[5], "0.0275, sigma/mean of 30 at ff_cold")
+                self.assertEqual(missing, set())
+
     def test_numbers(self):
         number = datasheet_table.number
         self.assertEqual([number(v) for v in (0, 9.996, 0.0082074, -3.14159, 66.19891)],
@@ -95,8 +121,10 @@ class Script(unittest.TestCase):
             self.assertEqual(result.returncode, 0, result.stderr)
             with open(out) as f:
                 text = f.read()
-        self.assertTrue(text.startswith(".. datasheet_characteristics.rst    written by "
+        self.assertTrue(text.startswith(".. chars.rst    written by "
                                         "scripts/datasheet_table.py from test run, do not edit"))
+        self.assertIn("Netlist [#netlist-chars]_", text)
+        self.assertIn(".. [#netlist-chars] ", text)
         self.assertIn(".. list-table:: Stretch rows, test run", text)
         self.assertNotIn("not run\n", text)
 
