@@ -10,9 +10,11 @@ import os
 import re
 import statistics
 import sys
-import tempfile
 import textwrap
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet_table import write  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE  = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -188,15 +190,6 @@ def wrap_paragraphs(lines):
         else:
             out.append(line)
     return out
-
-
-def write(path, text):
-    folder = os.path.dirname(os.path.abspath(path))
-    handle, staging = tempfile.mkstemp(prefix=".datasheet-", dir=folder)
-    with os.fdopen(handle, "w") as f:
-        f.write(text)
-    os.chmod(staging, 0o644)
-    os.replace(staging, path)
 
 
 def main(arguments=None):
