@@ -637,10 +637,12 @@ found them, unless a run of the sign-off configuration is named.
    its own output was 13.5 mV off 3 ns after the pulse. Damped capacitors between vdd
    and vss of 300 pF with 2.5 ohm, 500 pF with 1.5 ohm, 500 pF with 2.5 ohm and 1 nF
    with 1 ohm left 3.4, 3.5, 2.2 and 1.9 mV (scratch runs of the crosstalk bench at
-   ss_cold with ideal elements, on a stand-in channel with its own references).
+   ss_cold with ideal elements, on a stand-in channel with its own references and no
+   limiter).
    supply_decap holds fifty units of a 9.8 pF MIM capacitor in series with a 125 ohm
    res_high_po, 490 pF and 2.5 ohm in all. The same 490 pF without its resistors
-   left 4.6 mV at ss_cold against 2.4 mV damped. The return output moves less than
+   left 4.6 mV at ss_cold and 4.2 mV at tt (scratch runs), against 0.83 and 1.47 mV
+   damped (CI run of commit 5896b1d). The return output moves less than
    0.01 mV, because the two channels share only currents.
 
 8.2 Transimpedance of the two channels over mismatch
@@ -671,8 +673,8 @@ found them, unless a run of the sign-off configuration is named.
    ideal supply (+23 and -12 mV, overload bench at ff_cold), so it is the chain's
    large-signal recovery. Three coil sets were tried on the overload bench at
    ff_cold: xl4 at 2.4 nH (+25.3 and -10.9 mV), xl1 at 16 nH (+19.6 and -10.7 mV) and
-   xl2 and xl3 at 4.8 nH (+28.5 and -11.1 mV), each at a cost of 15 to 45 MHz at
-   ss_cold. None clears the detector's 10 mV threshold, and the function row of the
+   xl2 and xl3 at 4.8 nH (+28.5 and -11.1 mV), at a cost of 17, 49 and 33 MHz of
+   bandwidth at ss_cold. None clears the detector's 10 mV threshold, and the function row of the
    pair is listed in signoff/pending.
 
 8.4 Drift of the delay difference
