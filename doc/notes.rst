@@ -634,16 +634,16 @@ found them, unless a run of the sign-off configuration is named.
    With each channel on its own pads (1 nH and 0.2 ohm each) and nothing but vddc's
    150 pF across the chip's supply, the 2 mA start pulse rang the start channel's
    pads near 270 MHz, its on-chip supply moved from 1.678 to 1.745 V at ss_cold, and
-   its own output was 13.5 mV off 3 ns after the pulse. Damped capacitors between vdd
-   and vss of 300 pF with 2.5 ohm, 500 pF with 1.5 ohm, 500 pF with 2.5 ohm and 1 nF
-   with 1 ohm left 3.4, 3.5, 2.2 and 1.9 mV (scratch runs of the crosstalk bench at
-   ss_cold with ideal elements, on a stand-in channel with its own references and no
-   limiter).
-   supply_decap holds fifty units of a 9.8 pF MIM capacitor in series with a 125 ohm
-   res_high_po, 490 pF and 2.5 ohm in all. The same 490 pF without its resistors
-   left 4.6 mV at ss_cold and 4.2 mV at tt (scratch runs), against 0.83 and 1.47 mV
-   damped (CI run of commit 5896b1d). The return output moves less than
-   0.01 mV, because the two channels share only currents.
+   its own output was 13.5 mV off 3 ns after the pulse. Damped capacitors between
+   vdd and vss of 300 pF with 2.5 ohm, 500 pF with 1.5 ohm, 500 pF with 2.5 ohm and
+   1 nF with 1 ohm left 3.4, 3.5, 2.2 and 1.9 mV (scratch runs of the crosstalk
+   bench at ss_cold with ideal elements, on a stand-in channel with its own
+   references and no limiter). supply_decap holds fifty units of a 9.8 pF MIM
+   capacitor in series with a 125 ohm res_high_po, 490 pF and 2.5 ohm in all. The
+   same 490 pF without its resistors left 4.6 mV at ss_cold and 4.2 mV at tt
+   (scratch runs), against 0.83 and 1.47 mV damped (CI run of commit 5896b1d). The
+   return output moves less than 0.01 mV, because the two channels share only
+   currents.
 
 8.2 Transimpedance of the two channels over mismatch
    Over the 30 samples at tt the two channels' transimpedance at 100 MHz differs by
