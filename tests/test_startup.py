@@ -12,7 +12,6 @@ import unittest
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "startup.py")
-CASES  = os.path.join(ROOT, "tests", "cases", "startup")
 
 spec = importlib.util.spec_from_file_location("startup", SCRIPT)
 startup = importlib.util.module_from_spec(spec)
@@ -134,11 +133,19 @@ class Excursion(unittest.TestCase):
 
 class BrokenInput(unittest.TestCase):
 
+    # A good run reads 0.25 V; each broken case spoils one part of it.
     def copy(self, case):
         folder = tempfile.mkdtemp(prefix="kokpeak_startup_")
         self.addCleanup(shutil.rmtree, folder)
-        for name in os.listdir(os.path.join(CASES, case)):
-            shutil.copy(os.path.join(CASES, case, name), folder)
+        deck = DECK.replace("xdut ", "xrx ") if case == "no_receiver" else DECK
+        with open(os.path.join(folder, startup.DECK_FILE), "w") as handle:
+            handle.write(deck)
+        first, second = (os.path.join(folder, raw) for raw in startup.RAW_FILES)
+        write_raw(first, NAMES, ramp_rows(a_above=0.25))
+        write_raw(second, NAMES, ramp_rows(), flags="complex" if case == "complex" else "real")
+        if case == "truncated":
+            with open(second, "r+b") as handle:
+                handle.truncate(os.path.getsize(second) - 12)
         return folder
 
     def assert_fails(self, folder, words):
