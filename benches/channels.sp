@@ -62,70 +62,44 @@ let zt_return = db(v(out_return) - v(vss_return))
 set return_run = $curplot
 alter ipd_return acmag = 0
 
-* Delays at the corner's temperature
-tran 1p 12n 0 5p
-let out_s = v(out_start) - v(vss_start)
-let out_r = v(out_return) - v(vss_return)
-meas tran base_s avg out_s from=2n to=5n
-meas tran base_r avg out_r from=2n to=5n
-meas tran peak_s min out_s from=5n to=11n
-meas tran peak_r min out_r from=5n to=11n
-let half_s = (base_s + peak_s) / 2
-let half_r = (base_r + peak_r) / 2
-meas tran cross_s when out_s=half_s fall=1 from=5n
-meas tran cross_r when out_r=half_r fall=1 from=5n
-let delay_s = (cross_s - 5.05n) * 1e12
-let delay_r = (cross_r - 5.05n) * 1e12
-let swing_s = (base_s - peak_s) * 1e3
-let swing_r = (base_r - peak_r) * 1e3
-set corner_run = $curplot
-
-* The same at -20 C
-option temp = -20
-tran 1p 12n 0 5p
-let out_s = v(out_start) - v(vss_start)
-let out_r = v(out_return) - v(vss_return)
-meas tran base_s avg out_s from=2n to=5n
-meas tran base_r avg out_r from=2n to=5n
-meas tran peak_s min out_s from=5n to=11n
-meas tran peak_r min out_r from=5n to=11n
-let half_s = (base_s + peak_s) / 2
-let half_r = (base_r + peak_r) / 2
-meas tran cross_s when out_s=half_s fall=1 from=5n
-meas tran cross_r when out_r=half_r fall=1 from=5n
-let delay_s = (cross_s - 5.05n) * 1e12
-let delay_r = (cross_r - 5.05n) * 1e12
-set cold_run = $curplot
-
-* And at 85 C
-option temp = 85
-tran 1p 12n 0 5p
-let out_s = v(out_start) - v(vss_start)
-let out_r = v(out_return) - v(vss_return)
-meas tran base_s avg out_s from=2n to=5n
-meas tran base_r avg out_r from=2n to=5n
-meas tran peak_s min out_s from=5n to=11n
-meas tran peak_r min out_r from=5n to=11n
-let half_s = (base_s + peak_s) / 2
-let half_r = (base_r + peak_r) / 2
-meas tran cross_s when out_s=half_s fall=1 from=5n
-meas tran cross_r when out_r=half_r fall=1 from=5n
-let delay_s = (cross_s - 5.05n) * 1e12
-let delay_r = (cross_r - 5.05n) * 1e12
-set hot_run = $curplot
+* Delays at the corner's temperature (run 0), then at -20 C and at 85 C
+foreach run 0 1 2
+  if $run = 1
+    option temp = -20
+  end
+  if $run = 2
+    option temp = 85
+  end
+  tran 1p 12n 0 5p
+  let out_s = v(out_start) - v(vss_start)
+  let out_r = v(out_return) - v(vss_return)
+  meas tran base_s avg out_s from=2n to=5n
+  meas tran base_r avg out_r from=2n to=5n
+  meas tran peak_s min out_s from=5n to=11n
+  meas tran peak_r min out_r from=5n to=11n
+  let half_s = (base_s + peak_s) / 2
+  let half_r = (base_r + peak_r) / 2
+  meas tran cross_s when out_s=half_s fall=1 from=5n
+  meas tran cross_r when out_r=half_r fall=1 from=5n
+  let delay_s = (cross_s - 5.05n) * 1e12
+  let delay_r = (cross_r - 5.05n) * 1e12
+  let swing_s = (base_s - peak_s) * 1e3
+  let swing_r = (base_r - peak_r) * 1e3
+  set delay_run_{$run} = $curplot
+end
 
 * Summary: differences are return less start, printed as magnitudes too
 setplot $summary
 let zt_start_dbohm       = {$start_run}.zt_start
 let zt_return_dbohm      = {$return_run}.zt_return
-let delay_start_ps       = {$corner_run}.delay_s
-let delay_return_ps      = {$corner_run}.delay_r
-let swing_start_mv       = {$corner_run}.swing_s
-let swing_return_mv      = {$corner_run}.swing_r
+let delay_start_ps       = {$delay_run_0}.delay_s
+let delay_return_ps      = {$delay_run_0}.delay_r
+let swing_start_mv       = {$delay_run_0}.swing_s
+let swing_return_mv      = {$delay_run_0}.swing_r
 let zt_offset_db         = zt_return_dbohm - zt_start_dbohm
 let delay_offset_ps      = delay_return_ps - delay_start_ps
-let cold_offset_ps       = {$cold_run}.delay_r - {$cold_run}.delay_s
-let hot_offset_ps        = {$hot_run}.delay_r - {$hot_run}.delay_s
+let cold_offset_ps       = {$delay_run_1}.delay_r - {$delay_run_1}.delay_s
+let hot_offset_ps        = {$delay_run_2}.delay_r - {$delay_run_2}.delay_s
 let drift_offset_ps      = hot_offset_ps - cold_offset_ps
 let zt_difference_db     = abs(zt_offset_db)
 let delay_difference_ps  = abs(delay_offset_ps)
