@@ -66,23 +66,16 @@ set op_run = $curplot
 
 * Bandwidth of each channel on its pads, where the package's drop lowers
 * the supply that the chain sees
-alter ipd_start acmag = 1
-ac dec 100 10meg 20g
-let zt_db  = db(v(out_start) - v(vss_start))
-meas ac zt_ref  find zt_db at=100meg
-let zt_rel = zt_db - zt_ref
-meas ac f_start when zt_rel=-3 fall=1 from=100meg
-set bw_start_run = $curplot
-alter ipd_start acmag = 0
-alter ipd_return acmag = 1
-ac dec 100 10meg 20g
-let zt_db  = db(v(out_return) - v(vss_return))
-meas ac zt_ref  find zt_db at=100meg
-let zt_rel = zt_db - zt_ref
-meas ac f_return when zt_rel=-3 fall=1 from=100meg
-set bw_return_run = $curplot
-alter ipd_return acmag = 0
-
+foreach side start return
+  alter ipd_{$side} acmag = 1
+  ac dec 100 10meg 20g
+  let zt_db  = db(v(out_{$side}) - v(vss_{$side}))
+  meas ac zt_ref  find zt_db at=100meg
+  let zt_rel = zt_db - zt_ref
+  meas ac f_{$side} when zt_rel=-3 fall=1 from=100meg
+  set bw_{$side}_run = $curplot
+  alter ipd_{$side} acmag = 0
+end
 
 * Crosstalk and the start channel's own ring. The ring is the start
 * output's largest error from 3 ns after the 2 mA pulse ends until the
